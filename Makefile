@@ -1,0 +1,32 @@
+# adder modulator: builds, main job and tests
+PYTHON ?= python3
+export PDK_ROOT ?= /opt/pdk
+export TMPDIR ?= /tmp
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: setup build modulator pytest signoff test clean
+
+setup:
+	bash scripts/setup.sh
+
+include rtl/controller.mk
+
+build: controller controller-netlist
+
+# main job: the whole modulator at typical, with a plot of the integrator outputs and codes
+modulator: setup build
+	signoff sim signoff/adder_modulator.toml modulator --corner tt
+	$(PYTHON) benches/plot_modulator.py build/signoff/adder_modulator.sim.modulator/spec/modulator/tt/samples.npz doc/plots/modulator_tt.png
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@echo "== signoff/pending"; cat signoff/pending
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+test: setup build pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""Measurement code of the adder modulator: spectra, swings and power from ngspice runs."""

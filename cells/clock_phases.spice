@@ -1,0 +1,68 @@
+* Non-overlapping phases, early copies and SAR comparator clock, built from kit cells
+.subckt clock_phases VDDD VSSD CLK READY DONE PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB CMPCLK
+
+* clock input
+xclkin CLK VSSD VSSD VDDD VDDD clk_n sky130_fd_sc_hd__inv_2
+xclkbuf clk_n VSSD VSSD VDDD VDDD clk_p sky130_fd_sc_hd__inv_2
+
+* cross-coupled NOR pair
+* Each phase may rise only after the other's buffered output has fallen,
+* so the non-overlap includes the output buffers and their load.
+xnor1 clk_n PH2 VSSD VSSD VDDD VDDD raw1 sky130_fd_sc_hd__nor2_1
+xnor2 clk_p PH1 VSSD VSSD VDDD VDDD raw2 sky130_fd_sc_hd__nor2_1
+
+* phase 1 chain
+xa1 raw1 VSSD VSSD VDDD VDDD a1n sky130_fd_sc_hd__inv_1
+xa1c a1n VSSD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* 10 um square unit: about 1 ns a stage pair at tt
+xa2 a1n VSSD VSSD VDDD VDDD early1 sky130_fd_sc_hd__inv_1
+xb1 early1 VSSD VSSD VDDD VDDD b1n sky130_fd_sc_hd__inv_1
+xb1c b1n VSSD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xb2 b1n VSSD VSSD VDDD VDDD late1 sky130_fd_sc_hd__inv_1
+
+* phase 2 chain
+xa3 raw2 VSSD VSSD VDDD VDDD a2n sky130_fd_sc_hd__inv_1
+xa3c a2n VSSD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xa4 a2n VSSD VSSD VDDD VDDD early2 sky130_fd_sc_hd__inv_1
+xb3 early2 VSSD VSSD VDDD VDDD b2n sky130_fd_sc_hd__inv_1
+xb3c b2n VSSD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xb4 b2n VSSD VSSD VDDD VDDD late2 sky130_fd_sc_hd__inv_1
+
+* phase drivers
+* buf_8 on the main phases, which reach every switch of both integrators and the adder
+xph1 late1 VSSD VSSD VDDD VDDD PH1 sky130_fd_sc_hd__buf_8
+xph1b late1 VSSD VSSD VDDD VDDD PH1B sky130_fd_sc_hd__inv_4
+xph1e early1 VSSD VSSD VDDD VDDD PH1E sky130_fd_sc_hd__buf_4
+xph1eb early1 VSSD VSSD VDDD VDDD PH1EB sky130_fd_sc_hd__inv_2
+xph2 late2 VSSD VSSD VDDD VDDD PH2 sky130_fd_sc_hd__buf_8
+xph2b late2 VSSD VSSD VDDD VDDD PH2B sky130_fd_sc_hd__inv_4
+xph2e early2 VSSD VSSD VDDD VDDD PH2E sky130_fd_sc_hd__buf_4
+xph2eb early2 VSSD VSSD VDDD VDDD PH2EB sky130_fd_sc_hd__inv_2
+
+* SAR start delay
+* Lets the adder's bottom plates reach VCM before the first comparison.
+xs1 PH2 VSSD VSSD VDDD VDDD s1n sky130_fd_sc_hd__inv_1
+xs1c s1n VSSD sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xs2 s1n VSSD VSSD VDDD VDDD s2p sky130_fd_sc_hd__inv_1
+xs2c s2p VSSD sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xs3 s2p VSSD VSSD VDDD VDDD s3n sky130_fd_sc_hd__inv_1
+xs3c s3n VSSD sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xs4 s3n VSSD VSSD VDDD VDDD start sky130_fd_sc_hd__inv_1
+
+* DAC-settle delay
+* READY high forces every stage at once, and the chain only runs after READY falls,
+* so a 1 ns READY pulse is stretched to READY's fall plus the chain delay.
+xrn READY VSSD VSSD VDDD VDDD ready_n sky130_fd_sc_hd__inv_1
+xr1 READY READY VSSD VSSD VDDD VDDD r1 sky130_fd_sc_hd__nor2_1
+xr1c r1 VSSD sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xr2 ready_n r1 VSSD VSSD VDDD VDDD r2 sky130_fd_sc_hd__nand2_1
+xr2c r2 VSSD sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xr3 READY r2 VSSD VSSD VDDD VDDD r3 sky130_fd_sc_hd__nor2_1
+xr3c r3 VSSD sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xr4 ready_n r3 VSSD VSSD VDDD VDDD ready_held sky130_fd_sc_hd__nand2_1
+
+* comparator clock
+xgate READY ready_held DONE VSSD VSSD VDDD VDDD idle sky130_fd_sc_hd__nor3_1
+xand PH2 start idle VSSD VSSD VDDD VDDD cmp_go sky130_fd_sc_hd__and3_1
+xcmp cmp_go VSSD VSSD VDDD VDDD CMPCLK sky130_fd_sc_hd__buf_2
+.ends

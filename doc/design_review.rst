@@ -1,0 +1,111 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reading it and by working
+concrete cases through it in a behavioural loop. Each finding below is a failing case of
+the plan, the fix that the design carries, and the test or run that covers it. A second
+reading of the plan added the cases S1 and S2. The status column says what the runs of this
+first cut show; a finding whose test is not built yet says which part will close it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Unlike MIM plates move 8Cd/Cf1 by 2.5 to 4% between cap corners, and X1 peaks at 25.4 to 27.8%.
+     - serious
+     - Every ratio-critical capacitor is repeated instances of one drawn unit, never mult.
+     - ``capacitor_ratio`` bench (8Cd/Cs1, Cs1/Cf1, Cs2/Cf2 within 0.1%) at tt, ss_cold and
+       ff_hot; swing rows of the modulator bench.
+   * - R2
+     - The asynchronous SAR took a bit on the edge that changes it, and a start delay written
+       in SystemVerilog vanished in Icarus.
+     - serious
+     - Each bit is taken from the comparator's output latch on the falling edge of READY. The
+       start and DAC-settle delays are kit cells in ``clock_phases``.
+     - Controller bench case with DATA and READY changing in one time step; the ``conversion``
+       bench's transfer check (``wrong_codes``).
+   * - R3
+     - The swing row has no margin by construction, and 1 to 2 mV of decision-dependent
+       threshold error pushes X1 past 25%.
+     - serious
+     - Decision-dependent threshold errors stay within 0.25 mV at the comparator.
+     - Modulator bench swing at tt; the model over 400 tone phases comes with the model.
+   * - R4
+     - A reset released in Phi2 integrates an undecided code, and X1 reaches 87.5%.
+     - serious
+     - RST_N is synchronized to the sampling edge, the DAC is held at VCM in reset, the
+       controller converts once and the integrators are released at the next CLK rise.
+     - Controller bench with the reset released at 8 points of the cycle; the modulator bench
+       releases RST_N in Phi2 and checks that RUN rises at the expected CLK rise.
+   * - R5
+     - A one-pole settling budget gave 341 to 370 ns at the allowed margin.
+     - serious
+     - OTA1 GBW of at least 18 MHz at the slowest crossing, with at least 65 degrees in Phi1.
+     - ``settling`` and ``stability`` benches at every corner.
+   * - R6
+     - Two closed loops drift apart by chance, so the agreement rows can fail an exact model.
+     - serious
+     - The agreement figures replay the model's integrators with the run's input and codes.
+     - Comes with the model.
+   * - R7
+     - A full-scale input overloads the loop, which does not recover without clipping.
+     - serious
+     - Maximum stable amplitude published (about -1.5 dBFS); the model clips at the OTA's
+       measured swing; recovery is shown.
+     - Overload bench, which comes with the corners.
+   * - R8
+     - The PMOS input pair at VCMI had 0.04 to 0.14 V across its tail at ss_cold, and shorting
+       Cf in reset cut it off.
+     - serious
+     - pfet_01v8_lvt input pair; in reset Cf's plates go to VCMI and VCM.
+     - ``operating_point`` bench at ss_cold, tail |Vds| in operation and in reset.
+   * - R9
+     - One 256-cycle run was estimated at 45 minutes, and the plan had six.
+     - serious
+     - One command bench per corner; power from a short bench at tt; start-up on the
+       integrators and clock phases only.
+     - CPU time of the modulator bench at tt.
+   * - R10
+     - The power figure missed the controller.
+     - minor
+     - The power bench runs the synthesized controller as kit cells at transistor level.
+     - ``power`` bench at tt.
+   * - R11
+     - A 45 dB SINAD limit passed a loop with its X2 path open.
+     - minor
+     - The converts rows are 48 dB.
+     - Unit test of the SINAD measurement with a stuck LSB; the modulator bench.
+   * - R12
+     - OTA noise was under-budgeted by its referral factor and its folded wideband part.
+     - minor
+     - Cs1 raised to 2 pF; the model takes both parts from ``.noise``.
+     - Comes with the model.
+   * - R13
+     - DOUT timing contradicted itself.
+     - minor
+     - DOUT changes at CLK rise and is read at CLK fall.
+     - Controller bench; the modulator bench reads DOUT at CLK fall.
+   * - R14
+     - The STF rises to 5 at fs/2, so input content there uses up X1's swing.
+     - minor
+     - The input must be band-limited by the channel amplifier, as the port table says.
+     - None needed; stated in the datasheet.
+   * - S1
+     - The phase margin was checked in Phi1 only, where in Phi2 beta rises to 0.83 and the
+       load falls, so the margin falls to 31 to 41 degrees.
+     - serious
+     - Each integrator's margin is measured in both phases and the lower one is reported;
+       the 75 degree ceiling in Phi1 is dropped so OTA1's second pole can move up.
+     - ``stability`` bench prints both phases.
+   * - S2
+     - The open-loop replay of the agreement figures drifts, so 0.01% of gain error fails the
+       integrator 2 row.
+     - serious
+     - The replay reloads both model states from the run's sampled X1 and X2 every 8 cycles.
+     - Comes with the model, as a rule of its replay.
