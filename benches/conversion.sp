@@ -104,8 +104,9 @@ cdout2 dout2 0 5f
 cdout1 dout1 0 5f
 cdout0 dout0 0 5f
 
-.option reltol=1e-5 vntol=1e-8
-.tran 0.5n {tdel+24.6*tclk}
+* Tolerances for a top-plate voltage accurate to about 0.1 mV, well inside the 0.5 mV guard band.
+.option klu reltol=1e-4 vntol=1e-6
+.tran 0.5n {tdel+24.6*tclk} 0 2n
 
 .control
 run

@@ -14,10 +14,17 @@ from analysis.waveforms import SimulationOutputError, codes_at, crossings, read_
 PERIOD = 781.25e-9
 TONE_HZ = 5e3
 FULL_SCALE = 0.8
-# RST_N rises in Phi2 of cycle 0. The controller leaves reset at the second CLK fall after that,
-# converts once, and releases the integrators at the following CLK rise, where the tone starts.
-RELEASE = 1.25 * PERIOD
-START = 3.5 * PERIOD
+# The run starts from zero node voltages (uic): the deck has no DC operating point, since the
+# OTAs' switched-capacitor common-mode loops leave their capacitors' charge undefined at DC.
+# Eight reset cycles let the bias and the common-mode loops settle. RST_N rises in Phi2 of
+# cycle 8; the controller leaves reset at the second CLK fall after that, converts once, and
+# releases the integrators at the following CLK rise, where the tone starts.
+RELEASE = 8.25 * PERIOD
+START = 10.5 * PERIOD
+# Simulator settings of the long runs: KLU, a time step that may grow to 5 ns between edges, and
+# tolerances are those of a 0.1 mV-accurate settling, well below the quantizer's 25 mV step.
+TMAX = 5e-9
+OPTIONS = "klu reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15"
 
 PARENTS = ["cells/integrator1.spice", "cells/integrator2.spice", "cells/quantizer.spice", "cells/adder_modulator.spice"]
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
@@ -54,7 +61,8 @@ def controller(settings, name):
     return Path(name).name
 
 
-def deck(settings, cycles, controller_file, controller_lines="", saved=SAVED, table="table.txt", amplitude=0.2):
+def deck(settings, cycles, controller_file, controller_lines="", saved=SAVED, table="table.txt", amplitude=0.2,
+         options=OPTIONS, tmax=TMAX):
     """The deck text. amplitude is the peak of each input pin's swing, so 0.2 V is -6 dBFS."""
     stop = START + cycles * PERIOD + 0.5 * PERIOD
     parents = "\n".join(f'.include "{ROOT / name}"' for name in PARENTS)
@@ -98,8 +106,9 @@ cdout2 dout2 0 10f
 cdout1 dout1 0 10f
 cdout0 dout0 0 10f
 
+.options {options}
 .save {' '.join(saved)}
-.tran 1n {stop:.6e}
+.tran 1n {stop:.6e} 0 {tmax:.3e} uic
 .control
 run
 set wr_singlescale
