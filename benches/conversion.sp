@@ -104,7 +104,8 @@ cdout2 dout2 0 5f
 cdout1 dout1 0 5f
 cdout0 dout0 0 5f
 
-* Tolerances for a top-plate voltage accurate to about 0.1 mV, well inside the 0.5 mV guard band.
+* Looser than the first version (reltol 1e-5, vntol 1e-8), which ran past 30 minutes; this one
+* also ran past 30 minutes at tt, so the bench is still to be shortened.
 .option klu reltol=1e-4 vntol=1e-6
 .tran 0.5n {tdel+24.6*tclk} 0 2n
 

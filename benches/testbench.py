@@ -22,7 +22,7 @@ FULL_SCALE = 0.8
 RELEASE = 8.25 * PERIOD
 START = 10.5 * PERIOD
 # Simulator settings of the long runs: KLU, a time step that may grow to 5 ns between edges, and
-# tolerances are those of a 0.1 mV-accurate settling, well below the quantizer's 25 mV step.
+# absolute tolerances of 10 uV and 100 pA. Their error on the samples has not been measured yet.
 TMAX = 5e-9
 OPTIONS = "klu reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15"
 
@@ -61,8 +61,7 @@ def controller(settings, name):
     return Path(name).name
 
 
-def deck(settings, cycles, controller_file, controller_lines="", saved=SAVED, table="table.txt", amplitude=0.2,
-         options=OPTIONS, tmax=TMAX):
+def deck(settings, cycles, controller_file, controller_lines="", saved=SAVED, table="table.txt", amplitude=0.2):
     """The deck text. amplitude is the peak of each input pin's swing, so 0.2 V is -6 dBFS."""
     stop = START + cycles * PERIOD + 0.5 * PERIOD
     parents = "\n".join(f'.include "{ROOT / name}"' for name in PARENTS)
@@ -106,9 +105,9 @@ cdout2 dout2 0 10f
 cdout1 dout1 0 10f
 cdout0 dout0 0 10f
 
-.options {options}
+.options {OPTIONS}
 .save {' '.join(saved)}
-.tran 1n {stop:.6e} 0 {tmax:.3e} uic
+.tran 1n {stop:.6e} 0 {TMAX:.3e} uic
 .control
 run
 set wr_singlescale
