@@ -14,3 +14,7 @@ Fix so far: the deck starts from zero node voltages (`uic`) with eight reset cyc
 bias and common-mode loops, lets the step grow to 5 ns between edges, and uses KLU. The run
 is still over budget; fewer kit cells in the switch drivers and clock buffers are the next
 step. The row stays on the pending list until then.
+
+The conversion bench (25 cycles of the quantizer with the controller) met the same wall: it
+ran past signoff's 30 minutes at tt with reltol 1e-5 and vntol 1e-8, and again with reltol
+1e-4, KLU and a 2 ns step. Not fixed yet; its two rows stay pending.
