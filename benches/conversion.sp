@@ -104,18 +104,43 @@ cdout2 dout2 0 5f
 cdout1 dout1 0 5f
 cdout0 dout0 0 5f
 
-* Looser than the first version (reltol 1e-5, vntol 1e-8), which ran past 30 minutes; this one
-* also ran past 30 minutes at tt, so the bench is still to be shortened.
+* The run starts from zero node voltages (uic): the operating point never converged (gmin and
+* source stepping fail, and the transient operating point ran for over 9 minutes at tt). Two
+* reset cycles pass before the first conversion. xtrtol=7 keeps SPICE's usual truncation-error
+* tolerance, which ngspice otherwise lowers to 1 for the whole deck once an XSPICE device is in it.
 .option klu reltol=1e-4 vntol=1e-6
-.tran 0.5n {tdel+24.6*tclk} 0 2n
+.tran 0.5n {tdel+24.6*tclk} 0 2n uic
 
 .control
+set xtrtol=7
 run
 let vd = v(xdut.topn) - v(xdut.topp)
 meas tran supply find v(vddd) at=10n
 let half = supply / 2
 let ys = vector(22)
-compose ys values -0.7 -0.5 -0.3 -0.1 0.1 0.3 0.5 0.7 0.604301 0.595699 -0.395699 -0.404301 0.204301 0.195699 0.00430108 -0.00430108 -0.195699 -0.204301 0.404301 0.395699 -0.595699 -0.604301
+* compose would read '-0.7 -0.5' as one difference, so each value is set on its own
+let ys[0] = -0.7
+let ys[1] = -0.5
+let ys[2] = -0.3
+let ys[3] = -0.1
+let ys[4] = 0.1
+let ys[5] = 0.3
+let ys[6] = 0.5
+let ys[7] = 0.7
+let ys[8] = 0.604301
+let ys[9] = 0.595699
+let ys[10] = -0.395699
+let ys[11] = -0.404301
+let ys[12] = 0.204301
+let ys[13] = 0.195699
+let ys[14] = 0.00430108
+let ys[15] = -0.00430108
+let ys[16] = -0.195699
+let ys[17] = -0.204301
+let ys[18] = 0.404301
+let ys[19] = 0.395699
+let ys[20] = -0.595699
+let ys[21] = -0.604301
 let vs = vector(22)
 let codes = vector(22)
 let times = vector(22)
@@ -125,7 +150,8 @@ let i = 0
 while i < 22
   let k = i + 2
   let kf = k + 1
-  meas tran tsamp when v(clk)=$&half fall=$&kf
+  * the clock buffer starts from zero node voltages, so its edges are counted after 50 ns
+  meas tran tsamp when v(clk)=$&half fall=$&kf td=50n
   let tdec = tsamp + 1n
   meas tran tfirst when v(cmpclk)=$&half rise=1 td=$&tdec
   meas tran tthird when v(ready)=$&half rise=3 td=$&tdec
@@ -137,7 +163,7 @@ while i < 22
   meas tran b0 find v(dout0) at=$&tread
   let vs[i] = vpre
   let times[i] = tthird - tsamp
-  let codes[i] = 4 * (b2 > half) + 2 * (b1 > half) + (b0 > half)
+  let codes[i] = 4 * (b2 gt half) + 2 * (b1 gt half) + (b0 gt half)
   let i = i + 1
 end
 
@@ -151,20 +177,24 @@ while i < 22
   let j = -3
   while j <= 3
     let threshold = gain * j * 0.2
-    if vs[i] > threshold
+    if vs[i] gt threshold
       let ideal = ideal + 1
     end
-    if abs(vs[i] - threshold) < 0.5m
+    if abs(vs[i] - threshold) lt 0.5m
       let near = 1
     end
     let j = j + 1
   end
   if near = 0
-    if codes[i] <> ideal
+    if codes[i] ne ideal
       let wrong = wrong + 1
     end
   end
-  echo conversion $&i y $&ys[i] top $&vs[i] code $&codes[i] ideal $&ideal time $&times[i]
+  let y = ys[i]
+  let top = vs[i]
+  let code = codes[i]
+  let took = times[i]
+  echo conversion $&i y $&y top $&top code $&code ideal $&ideal time $&took
   let i = i + 1
 end
 let time_ns = 1e9 * vecmax(times)

@@ -6,8 +6,10 @@ from testbench import PERIOD, ROOT, START, deck, environment, read_table, simula
 
 from analysis.waveforms import mean_power
 
-CYCLES = 48
-FIRST, LAST = 17, 48
+# The mean is taken over cycles 9 to 24 after the release, once the start-up of the loop has passed.
+# The gate-level controller costs about 20 s of CPU a cycle, and 58 cycles ran past 15 minutes.
+CYCLES = 24
+FIRST, LAST = 9, 24
 # every bench source but the input tone; IBIAS is fed from VDDA, so its power is in vdda's
 SOURCES = {"vdda": None, "vddd": None, "vclock": None, "vcm": 0.9, "vcmi": 0.5, "vrefp": 1.3, "vrefn": 0.5,
            "vrefpq": 1.0, "vrefnq": 0.8}

@@ -21,10 +21,18 @@ FULL_SCALE = 0.8
 # releases the integrators at the following CLK rise, where the tone starts.
 RELEASE = 8.25 * PERIOD
 START = 10.5 * PERIOD
-# Simulator settings of the long runs: KLU, a time step that may grow to 5 ns between edges, and
-# absolute tolerances of 10 uV and 100 pA. Their error on the samples has not been measured yet.
+# Simulator settings of the long runs: KLU, Gear integration, a time step that may grow to 5 ns
+# between edges, absolute tolerances of 10 uV and 100 pA, and xtrtol=7, which keeps SPICE's usual
+# truncation-error tolerance where ngspice would lower it to 1 for the whole deck because of the
+# XSPICE controller. They were chosen on 20-cycle development runs at tt that saved every comparator
+# decision: with trapezoidal integration and xtrtol=7 the solver stepped 0.8 ns across a comparator
+# clock edge and landed the StrongARM latch on the wrong side of inputs up to 45 mV (7 of 60
+# decisions wrong). Gear with xtrtol=7 gave the same 60 decisions as reltol 1e-4 and as trtol 1
+# (three differ from the input's sign, all within 2.1 mV: the comparator's own error), at 7 s of
+# CPU a cycle against 9 s for trtol 1 and 16 s for reltol 1e-4. A 20 ns step decided the first
+# conversion wrongly (code 6 for a zero input), so the step stays at 5 ns.
 TMAX = 5e-9
-OPTIONS = "klu reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15"
+OPTIONS = "klu method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15"
 
 PARENTS = ["cells/integrator1.spice", "cells/integrator2.spice", "cells/quantizer.spice", "cells/adder_modulator.spice"]
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
@@ -109,6 +117,7 @@ cdout0 dout0 0 10f
 .save {' '.join(saved)}
 .tran 1n {stop:.6e} 0 {TMAX:.3e} uic
 .control
+set xtrtol=7
 run
 set wr_singlescale
 set wr_vecnames

@@ -63,6 +63,8 @@ xr4 ready_n r3 VSSD VSSD VDDD VDDD ready_held sky130_fd_sc_hd__nand2_1
 
 * comparator clock
 xgate READY ready_held DONE VSSD VSSD VDDD VDDD idle sky130_fd_sc_hd__nor3_1
-xand PH2 start idle VSSD VSSD VDDD VDDD cmp_go sky130_fd_sc_hd__and3_1
+* clk_n ends the conversion window at CLK rise: there the controller clears DONE while PH2 is
+* still high, and without it the comparator fired a fourth time at the start of Phi1.
+xand PH2 start idle clk_n VSSD VSSD VDDD VDDD cmp_go sky130_fd_sc_hd__and4_1
 xcmp cmp_go VSSD VSSD VDDD VDDD CMPCLK sky130_fd_sc_hd__buf_2
 .ends

@@ -27,17 +27,17 @@ xmtpp bmp TRACKMB X1P VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.5
 xmtnn bmn TRACKM X1N VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xmtp
 xmtnp bmn TRACKMB X1N VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the n side for a flat on-resistance at VCM
 xmcpn bmp MIDM VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the DAC step settling, 0.25 mV within the settle delay
-xmcpp bmp MIDMB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the n side for a flat on-resistance at VCM
+xmcpp bmp MIDMB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as strong as the n side from 0.8 to 1.0 V, so VREFPQ, VCM and VREFNQ see one resistance and kickback stays common
 xmcnn bmn MIDM VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xmcp
-xmcnp bmn MIDMB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the n side for a flat on-resistance at VCM
+xmcnp bmn MIDMB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as strong as the n side from 0.8 to 1.0 V, so VREFPQ, VCM and VREFNQ see one resistance and kickback stays common
 xmupn bmp UPM VREFPQ VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same step settling as xmcp
-xmupp bmp UPMB VREFPQ VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the n side for a flat on-resistance at VCM
+xmupp bmp UPMB VREFPQ VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as strong as the n side from 0.8 to 1.0 V, so VREFPQ, VCM and VREFNQ see one resistance and kickback stays common
 xmunn bmn UPM VREFNQ VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xmup
-xmunp bmn UPMB VREFNQ VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the n side for a flat on-resistance at VCM
+xmunp bmn UPMB VREFNQ VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as strong as the n side from 0.8 to 1.0 V, so VREFPQ, VCM and VREFNQ see one resistance and kickback stays common
 xmdpn bmp DOWNM VREFNQ VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same step settling as xmcp
-xmdpp bmp DOWNMB VREFNQ VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the n side for a flat on-resistance at VCM
+xmdpp bmp DOWNMB VREFNQ VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as strong as the n side from 0.8 to 1.0 V, so VREFPQ, VCM and VREFNQ see one resistance and kickback stays common
 xmdnn bmn DOWNM VREFPQ VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xmdp
-xmdnp bmn DOWNMB VREFPQ VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the n side for a flat on-resistance at VCM
+xmdnp bmn DOWNMB VREFPQ VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as strong as the n side from 0.8 to 1.0 V, so VREFPQ, VCM and VREFNQ see one resistance and kickback stays common
 
 * U unit bottom plates
 xltpn blp TRACKL UP VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles 100 fF through the 1 kOhm source within Phi1
@@ -45,17 +45,17 @@ xltpp blp TRACKLB UP VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58
 xltnn bln TRACKL UN VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xltp
 xltnp bln TRACKLB UN VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the n side for a flat on-resistance at VCM
 xlcpn blp MIDL VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the X1 pair size for half its capacitance
-xlcpp blp MIDLB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the n side for a flat on-resistance at VCM
+xlcpp blp MIDLB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as strong as the n side from 0.8 to 1.0 V, so VREFPQ, VCM and VREFNQ see one resistance and kickback stays common
 xlcnn bln MIDL VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xlcp
-xlcnp bln MIDLB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the n side for a flat on-resistance at VCM
+xlcnp bln MIDLB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as strong as the n side from 0.8 to 1.0 V, so VREFPQ, VCM and VREFNQ see one resistance and kickback stays common
 xlupn blp UPL VREFPQ VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the X1 pair size for half its capacitance
-xlupp blp UPLB VREFPQ VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the n side for a flat on-resistance at VCM
+xlupp blp UPLB VREFPQ VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as strong as the n side from 0.8 to 1.0 V, so VREFPQ, VCM and VREFNQ see one resistance and kickback stays common
 xlunn bln UPL VREFNQ VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xlup
-xlunp bln UPLB VREFNQ VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the n side for a flat on-resistance at VCM
+xlunp bln UPLB VREFNQ VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as strong as the n side from 0.8 to 1.0 V, so VREFPQ, VCM and VREFNQ see one resistance and kickback stays common
 xldpn blp DOWNL VREFNQ VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the X1 pair size for half its capacitance
-xldpp blp DOWNLB VREFNQ VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the n side for a flat on-resistance at VCM
+xldpp blp DOWNLB VREFNQ VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as strong as the n side from 0.8 to 1.0 V, so VREFPQ, VCM and VREFNQ see one resistance and kickback stays common
 xldnn bln DOWNL VREFPQ VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xldp
-xldnp bln DOWNLB VREFPQ VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the n side for a flat on-resistance at VCM
+xldnp bln DOWNLB VREFPQ VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as strong as the n side from 0.8 to 1.0 V, so VREFPQ, VCM and VREFNQ see one resistance and kickback stays common
 
 * X2 unit bottom plates
 xxtpn bxp PH1 X2P VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles 100 fF within Phi1 with margin

@@ -1,20 +1,43 @@
-# The whole-modulator run is slow and has no DC operating point
+# The whole-modulator run: no DC point, slow, and a latch the solver can flip
+
+## No DC operating point
 
 Seen: the whole-modulator deck fails its DC operating point (gmin and source stepping both
-fail) and, started from the operating point, hangs. With `uic` it runs, but at about 15 s of
-CPU a cycle at tt (a 14-cycle development run: 218 s with a 5 ns maximum step, 333 s with
-1 ns, 392 s with Gear integration). The 256-cycle run needs about an hour, three times the
-20-minute budget of design review R9.
+fail) and, started from the operating point, hangs. The conversion bench did the same: its
+transient operating point ran for over 9 minutes at tt before it was stopped.
 
 Cause: the OTAs' switched-capacitor common-mode loops leave the charge on their capacitors
-undefined at DC, so no DC point exists. The run time is in device evaluation: about 4000
-equations, most of them from kit logic cells, and about 630 time points a cycle.
+undefined at DC, so no DC point exists; the quantizer's latches have two.
 
-Fix so far: the deck starts from zero node voltages (`uic`) with eight reset cycles for the
-bias and common-mode loops, lets the step grow to 5 ns between edges, and uses KLU. The run
-is still over budget; fewer kit cells in the switch drivers and clock buffers are the next
-step. The row stays on the pending list until then.
+Fix: both decks start from zero node voltages (`uic`). The modulator has eight reset cycles
+for the bias and the common-mode loops, the conversion bench two before its first conversion.
 
-The conversion bench (25 cycles of the quantizer with the controller) met the same wall: it
-ran past signoff's 30 minutes at tt with reltol 1e-5 and vntol 1e-8, and again with reltol
-1e-4, KLU and a 2 ns step. Not fixed yet; its two rows stay pending.
+## Too slow for the 20-minute budget
+
+Seen: about 15 s of CPU a cycle at tt in the first 14-cycle development run (218 s with a 5 ns
+maximum step, 333 s with 1 ns, 392 s with Gear). ngspice prints "Reducing trtol to 1 for
+xspice 'A' devices": the controller's d_cosim instance makes ngspice tighten the
+truncation-error tolerance of the whole deck seven times.
+
+Fix so far: `set xtrtol=7` restores the usual tolerance, and KLU solves the matrix. On
+4-cycle runs at tt this took the CPU time from 119 s to 50 s. A 20 ns maximum step was
+faster still but decided the first conversion wrongly, so the step stays at 5 ns.
+
+## The solver flipped the comparator
+
+Seen: the first 256-cycle run with trapezoidal integration and xtrtol=7 gave a SINAD of
+43.2 dB and integrator swings of 76 % and 73 % at tt (signoff sim, CPU 1610 s). Its samples
+showed both integrators following their difference equations exactly, but 56 of 255 codes
+more than half a step away from the adder's sum. A 20-cycle run that saved the top plates
+and the comparator's nodes showed the cause: the solver took one 0.8 ns step across the
+comparator's clock edge and landed the StrongARM latch on the wrong side of inputs of up to
+45 mV (7 of 60 decisions wrong).
+
+Fix: Gear integration with xtrtol=7. On the same 20 cycles it gave the same 60 decisions as
+runs with reltol 1e-4 (16 s a cycle) and with trtol 1 (9 s a cycle), at 7 s a cycle. Three of
+those decisions differ from the input's sign, all within 2.1 mV; they are the comparator's
+own error (see the note on the comparator's decision-dependent threshold).
+
+Still open: at 7 s a cycle the 266-cycle run needs about 31 minutes at tt, over the
+20-minute budget of design review R9; it stays on the pending list with its measured time.
+Fewer kit cells in the switch drivers and the controller's buffers are the next step.
