@@ -16,8 +16,8 @@ build: controller controller-netlist
 
 # main job: the whole modulator at typical, with a plot of the integrator outputs and codes
 modulator: setup build
-	signoff sim signoff/adder_modulator.toml modulator --corner tt
-	$(PYTHON) benches/plot_modulator.py build/signoff/adder_modulator.sim.modulator/spec/modulator/tt/samples.npz doc/plots/modulator_tt.png
+	signoff sim signoff/adder_modulator.toml modulator --corner tt --out build/signoff/modulator_tt
+	$(PYTHON) benches/plot_modulator.py build/signoff/modulator_tt/spec/modulator/tt/samples.npz doc/plots/modulator_tt.png
 
 pytest:
 	$(PYTHON) -m pytest -q tests

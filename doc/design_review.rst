@@ -34,8 +34,13 @@ first cut show; a finding whose test is not built yet says which part will close
      - The swing row has no margin by construction, and 1 to 2 mV of decision-dependent
        threshold error pushes X1 past 25%.
      - serious
-     - Decision-dependent threshold errors stay within 0.25 mV at the comparator.
-     - Modulator bench swing at tt; the model over 400 tone phases comes with the model.
+     - Decision-dependent threshold errors stay within 0.25 mV at the comparator. The first
+       cut's were over 1 mV: the DAC's reference switches had a higher resistance at VREFPQ
+       than at VREFNQ and turned the comparator's common kickback differential. Their pfets
+       are now as strong as their nfets.
+     - ``conversion`` bench's transfer check at 1 mV either side of every threshold, at
+       every corner; modulator bench swing; the model over 400 tone phases comes with the
+       model.
    * - R4
      - A reset released in Phi2 integrates an undecided code, and X1 reaches 87.5%.
      - serious
@@ -70,7 +75,8 @@ first cut show; a finding whose test is not built yet says which part will close
      - serious
      - One command bench per corner; power from a short bench at tt; start-up on the
        integrators and clock phases only.
-     - CPU time of the modulator bench at tt.
+     - CPU time of the modulator bench at tt, printed as ``cpu_s``; over budget, so it stays on
+       the pending list.
    * - R10
      - The power figure missed the controller.
      - minor

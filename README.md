@@ -22,27 +22,41 @@ passive adder. Target: 74 dB SNDR at the worst corner within 360 uW.
 
 ## Results of this first cut
 
-All figures are from the schematic, by `signoff sim` at the corner named. The whole
-configuration has not yet been run by `signoff run` in CI; see the pending list.
+All figures are from the schematic (no block is drawn yet), each from `signoff sim` of the
+named bench at the corner named, with the design as committed here. Rows marked "extracted"
+in the specification stay on the pending list until their block is drawn. CI runs the whole
+configuration with `signoff run`; the open items are listed in `signoff/pending`.
 
-| row | figure | corner | run |
-|---|---|---|---|
-| settling_int1 (max 300 ns) | 187.3 / 212.3 / 167.9 ns | tt / ss_cold / ff_hot | signoff sim settling, schematic |
-| settling_int2 (max 300 ns) | 142.3 / 167.4 / 129.7 ns | tt / ss_cold / ff_hot | signoff sim settling, schematic |
-| stability_int1 (min 60 deg, lower of Phi1 and Phi2) | 93.6 / 98.0 / 92.7 deg | tt / ss_cold / ff_hot | signoff sim stability, schematic |
-| stability_int2 (min 60 deg) | 92.0 / 96.5 / 91.5 deg | tt / ss_cold / ff_hot | signoff sim stability, schematic |
-| cm_startup (max 64 cycles) | 0 / 0 / 5 cycles | tt / ss_cold / ff_hot | signoff sim startup, schematic |
-| tail headroom R8 (min 0.2 V, run/reset) | 0.252 / 0.289 V (OTA1), 0.251 / 0.264 V (OTA2) | ss_cold | signoff sim operating_point, schematic |
-| capacitor ratios R1 (max 0.1 %) | at most 3.6e-6 % | tt, ss_cold, ff_hot | signoff sim capacitor_ratio, schematic |
-| comparator_offset (max 5 mV sigma) | 2.97 mV sigma of 50 samples | tt (the row's corner is ss_cold; not yet run there) | signoff sim comparator_offset, schematic |
-| adder_weight_x1 / x2 (max 1 %) | 0.0097 / 0.0014 % | tt | signoff sim adder_weights, schematic |
-| controller_bench (max 0 failures) | 0 | - | signoff sim controller_bench |
-| controller flow slack, slow / fast setup, hold | 3.541 / 0.553 ns, 6.838 / 0.166 ns; 0 route violations | - | signoff sim controller_flow |
+| row (limit) | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|
+| converts_tt, converts: SINAD over 256 cycles (min 48 dB) | 52.55 dB | 44.23 dB (missed) | 50.30 dB | modulator |
+| swing_int1 (max 25 % FS) | 24.37 % | 58.64 % (missed) | 23.50 % | modulator |
+| swing_int2 (max 25 % FS) | 12.52 % | 68.12 % (missed) | 12.86 % | modulator |
+| power (max 360 uW, tt only) | 160.5 uW | - | - | power |
+| conversion_time (max 200 ns, ss_cold) | 27.8 ns | 50.2 ns | 18.5 ns | conversion |
+| quantizer_transfer, design review R2 (max 0 wrong codes) | 0 | 6 (missed) | 0 | conversion |
+| settling_int1 (max 300 ns) | 187.3 ns | 212.3 ns | 167.9 ns | settling |
+| settling_int2 (max 300 ns) | 142.3 ns | 167.4 ns | 129.7 ns | settling |
+| stability_int1, lower of Phi1 and Phi2 (min 60 deg) | 93.6 deg | 98.0 deg | 92.7 deg | stability |
+| stability_int2 (min 60 deg) | 92.0 deg | 96.5 deg | 91.5 deg | stability |
+| cm_startup (max 64 cycles) | 0 | 0 | 5 | startup |
+| comparator_offset, sigma of 50 samples (max 5 mV, ss_cold) | 2.97 mV | 2.65 mV | - | comparator_offset |
+| tail headroom R8, OTA1 run / reset (min 0.2 V) | - | 0.252 / 0.289 V | - | operating_point |
+| tail headroom R8, OTA2 run / reset (min 0.2 V) | - | 0.251 / 0.264 V | - | operating_point |
+| capacitor ratios R1 (max 0.1 %) | at most 3.6e-6 % at every corner | | | capacitor_ratio |
+| controller_bench (max 0 failures) | 0 | | | controller_bench |
+| controller flow: route violations; slow setup / hold; fast setup / hold | 0; 3.541 / 0.553 ns; 6.838 / 0.166 ns | | | controller_flow |
 
-The whole modulator converts on transistors with the controller in the loop through
-d_cosim (a 14-cycle development run at tt gave changing codes and integrator outputs), but
-a run costs about 15 s of CPU a cycle, so the 256-cycle run and its SINAD, swing and power
-figures are still pending. Open items are listed in `signoff/pending`.
+The adder weights (max 1 %) were 0.0097 / 0.0014 % (X1 / X2) at tt before the DAC's
+reference switches were widened; CI measures them again. The sndr and agreement rows wait
+for the behavioural model. The 256-cycle modulator run took 2823 s of CPU at tt, over the
+20-minute budget of design review R9.
+
+![Integrator outputs and codes of the 256-cycle run at tt](doc/plots/modulator_tt.png)
+
+The plot shows the whole modulator at tt (signoff sim modulator, schematic): X1 and X2 at
+the sampling edges in percent of full scale, with the 25 % rows dashed, and the DOUT code
+of each cycle for the -6 dBFS, 5 kHz tone.
 
 ## Tools and commands
 
