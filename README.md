@@ -22,10 +22,10 @@ passive adder. Target: 74 dB SNDR at the worst corner within 360 uW.
 
 ## Results of this first cut
 
-All figures are from the schematic (no block is drawn yet), each from `signoff sim` of the
-named bench at the corner named, with the design as committed here. Rows marked "extracted"
-in the specification stay on the pending list until their block is drawn. CI runs the whole
-configuration with `signoff run`; the open items are listed in `signoff/pending`.
+All figures are from the schematic (no block is drawn yet), from the whole configuration's
+`signoff run` in CI (a clean clone, commit a86c251) unless marked otherwise. Rows that the
+specification sets on extracted netlists are met here on the schematic only, and stay on the
+pending list until their block is drawn. The open items are listed in `signoff/pending`.
 
 | row (limit) | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|
@@ -35,26 +35,26 @@ configuration with `signoff run`; the open items are listed in `signoff/pending`
 | power (max 360 uW, tt only) | 160.5 uW | - | - | power |
 | conversion_time (max 200 ns, ss_cold) | 27.8 ns | 50.2 ns | 18.5 ns | conversion |
 | quantizer_transfer, design review R2 (max 0 wrong codes) | 0 | 6 (missed) | 0 | conversion |
-| settling_int1 (max 300 ns) | 187.3 ns | 212.3 ns | 167.9 ns | settling |
-| settling_int2 (max 300 ns) | 142.3 ns | 167.4 ns | 129.7 ns | settling |
+| settling_int1 (max 300 ns) | 187.1 ns | 212.2 ns | 167.9 ns | settling |
+| settling_int2 (max 300 ns) | 143.8 ns | 167.1 ns | 128.6 ns | settling |
 | stability_int1, lower of Phi1 and Phi2 (min 60 deg) | 93.6 deg | 98.0 deg | 92.7 deg | stability |
 | stability_int2 (min 60 deg) | 92.0 deg | 96.5 deg | 91.5 deg | stability |
 | cm_startup (max 64 cycles) | 0 | 0 | 5 | startup |
-| comparator_offset, sigma of 50 samples (max 5 mV, ss_cold) | 2.97 mV | 2.65 mV | - | comparator_offset |
+| comparator_offset, sigma of 50 samples (max 5 mV, ss_cold) | 2.97 mV (signoff sim, previous session) | 2.65 mV | - | comparator_offset |
+| adder_weight_x1 / x2 (max 1 %) | 0.0076 / 0.0032 % | 0.0003 / 0.0005 % | 0.0050 / 0.0047 % | adder_weights |
 | tail headroom R8, OTA1 run / reset (min 0.2 V) | - | 0.252 / 0.289 V | - | operating_point |
 | tail headroom R8, OTA2 run / reset (min 0.2 V) | - | 0.251 / 0.264 V | - | operating_point |
 | capacitor ratios R1 (max 0.1 %) | at most 3.6e-6 % at every corner | | | capacitor_ratio |
 | controller_bench (max 0 failures) | 0 | | | controller_bench |
 | controller flow: route violations; slow setup / hold; fast setup / hold | 0; 3.541 / 0.553 ns; 6.838 / 0.166 ns | | | controller_flow |
 
-The adder weights (max 1 %) were 0.0097 / 0.0014 % (X1 / X2) at tt before the DAC's
-reference switches were widened; CI measures them again. The sndr and agreement rows wait
-for the behavioural model. The 256-cycle modulator run took 2823 s of CPU at tt, over the
-20-minute budget of design review R9.
+The sndr and agreement rows wait for the behavioural model. The
+256-cycle modulator run took 2202.5 s of CPU at tt in CI (2402.7 s at ss_cold, 2114.5 s at
+ff_hot), over the 20-minute budget of design review R9.
 
 ![Integrator outputs and codes of the 256-cycle run at tt](doc/plots/modulator_tt.png)
 
-The plot shows the whole modulator at tt (signoff sim modulator, schematic): X1 and X2 at
+The plot shows the whole modulator at tt (signoff sim of the modulator bench, schematic, the same figures as CI): X1 and X2 at
 the sampling edges in percent of full scale, with the 25 % rows dashed, and the DOUT code
 of each cycle for the -6 dBFS, 5 kHz tone.
 
