@@ -38,6 +38,9 @@ runs with reltol 1e-4 (16 s a cycle) and with trtol 1 (9 s a cycle), at 7 s a cy
 those decisions differ from the input's sign, all within 2.1 mV; they are the comparator's
 own error (see the note on the comparator's decision-dependent threshold).
 
-Still open: at 7 s a cycle the 266-cycle run needs about 31 minutes at tt, over the
-20-minute budget of design review R9; it stays on the pending list with its measured time.
-Fewer kit cells in the switch drivers and the controller's buffers are the next step.
+Still open: the 266-cycle run (reset and 256 cycles) took 2202.5 s of CPU at tt in CI
+(2402.7 s at ss_cold, 2114.5 s at ff_hot; signoff run of commit a86c251, schematic) and
+2144.7 s at tt in the next CI run (commit f90e3a0), over the 20-minute budget
+of design review R9; it stays on the pending list with its measured time, and the bench's
+minutes is 90. Fewer kit cells in the switch drivers and the controller's buffers are the
+next step.
