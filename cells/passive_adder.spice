@@ -27,17 +27,17 @@ xmtpp bmp TRACKMB X1P VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.5
 xmtnn bmn TRACKM X1N VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xmtp
 xmtnp bmn TRACKMB X1N VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the n side for a flat on-resistance at VCM
 xmcpn bmp MIDM VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the DAC step settling, 0.25 mV within the settle delay
-xmcpp bmp MIDMB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as strong as the n side from 0.8 to 1.0 V, so VREFPQ, VCM and VREFNQ see one resistance and kickback stays common
+xmcpp bmp MIDMB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 3x the first cut, to balance the nfet's resistance between VREFNQ and VREFPQ so the comparator's kickback stays common (0 wrong codes at tt and ff_hot; ss_cold open)
 xmcnn bmn MIDM VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xmcp
-xmcnp bmn MIDMB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as strong as the n side from 0.8 to 1.0 V, so VREFPQ, VCM and VREFNQ see one resistance and kickback stays common
+xmcnp bmn MIDMB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 3x the first cut, to balance the nfet's resistance between VREFNQ and VREFPQ so the comparator's kickback stays common (0 wrong codes at tt and ff_hot; ss_cold open)
 xmupn bmp UPM VREFPQ VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same step settling as xmcp
-xmupp bmp UPMB VREFPQ VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as strong as the n side from 0.8 to 1.0 V, so VREFPQ, VCM and VREFNQ see one resistance and kickback stays common
+xmupp bmp UPMB VREFPQ VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 3x the first cut, to balance the nfet's resistance between VREFNQ and VREFPQ so the comparator's kickback stays common (0 wrong codes at tt and ff_hot; ss_cold open)
 xmunn bmn UPM VREFNQ VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xmup
-xmunp bmn UPMB VREFNQ VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as strong as the n side from 0.8 to 1.0 V, so VREFPQ, VCM and VREFNQ see one resistance and kickback stays common
+xmunp bmn UPMB VREFNQ VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 3x the first cut, to balance the nfet's resistance between VREFNQ and VREFPQ so the comparator's kickback stays common (0 wrong codes at tt and ff_hot; ss_cold open)
 xmdpn bmp DOWNM VREFNQ VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same step settling as xmcp
-xmdpp bmp DOWNMB VREFNQ VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as strong as the n side from 0.8 to 1.0 V, so VREFPQ, VCM and VREFNQ see one resistance and kickback stays common
+xmdpp bmp DOWNMB VREFNQ VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 3x the first cut, to balance the nfet's resistance between VREFNQ and VREFPQ so the comparator's kickback stays common (0 wrong codes at tt and ff_hot; ss_cold open)
 xmdnn bmn DOWNM VREFPQ VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xmdp
-xmdnp bmn DOWNMB VREFPQ VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as strong as the n side from 0.8 to 1.0 V, so VREFPQ, VCM and VREFNQ see one resistance and kickback stays common
+xmdnp bmn DOWNMB VREFPQ VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 3x the first cut, to balance the nfet's resistance between VREFNQ and VREFPQ so the comparator's kickback stays common (0 wrong codes at tt and ff_hot; ss_cold open)
 
 * U unit bottom plates
 xltpn blp TRACKL UP VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles 100 fF through the 1 kOhm source within Phi1
@@ -45,17 +45,17 @@ xltpp blp TRACKLB UP VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58
 xltnn bln TRACKL UN VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xltp
 xltnp bln TRACKLB UN VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the n side for a flat on-resistance at VCM
 xlcpn blp MIDL VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the X1 pair size for half its capacitance
-xlcpp blp MIDLB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as strong as the n side from 0.8 to 1.0 V, so VREFPQ, VCM and VREFNQ see one resistance and kickback stays common
+xlcpp blp MIDLB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3x the first cut, to balance the nfet's resistance between VREFNQ and VREFPQ so the comparator's kickback stays common (0 wrong codes at tt and ff_hot; ss_cold open)
 xlcnn bln MIDL VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xlcp
-xlcnp bln MIDLB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as strong as the n side from 0.8 to 1.0 V, so VREFPQ, VCM and VREFNQ see one resistance and kickback stays common
+xlcnp bln MIDLB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3x the first cut, to balance the nfet's resistance between VREFNQ and VREFPQ so the comparator's kickback stays common (0 wrong codes at tt and ff_hot; ss_cold open)
 xlupn blp UPL VREFPQ VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the X1 pair size for half its capacitance
-xlupp blp UPLB VREFPQ VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as strong as the n side from 0.8 to 1.0 V, so VREFPQ, VCM and VREFNQ see one resistance and kickback stays common
+xlupp blp UPLB VREFPQ VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3x the first cut, to balance the nfet's resistance between VREFNQ and VREFPQ so the comparator's kickback stays common (0 wrong codes at tt and ff_hot; ss_cold open)
 xlunn bln UPL VREFNQ VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xlup
-xlunp bln UPLB VREFNQ VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as strong as the n side from 0.8 to 1.0 V, so VREFPQ, VCM and VREFNQ see one resistance and kickback stays common
+xlunp bln UPLB VREFNQ VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3x the first cut, to balance the nfet's resistance between VREFNQ and VREFPQ so the comparator's kickback stays common (0 wrong codes at tt and ff_hot; ss_cold open)
 xldpn blp DOWNL VREFNQ VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the X1 pair size for half its capacitance
-xldpp blp DOWNLB VREFNQ VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as strong as the n side from 0.8 to 1.0 V, so VREFPQ, VCM and VREFNQ see one resistance and kickback stays common
+xldpp blp DOWNLB VREFNQ VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3x the first cut, to balance the nfet's resistance between VREFNQ and VREFPQ so the comparator's kickback stays common (0 wrong codes at tt and ff_hot; ss_cold open)
 xldnn bln DOWNL VREFPQ VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xldp
-xldnp bln DOWNLB VREFPQ VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as strong as the n side from 0.8 to 1.0 V, so VREFPQ, VCM and VREFNQ see one resistance and kickback stays common
+xldnp bln DOWNLB VREFPQ VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3x the first cut, to balance the nfet's resistance between VREFNQ and VREFPQ so the comparator's kickback stays common (0 wrong codes at tt and ff_hot; ss_cold open)
 
 * X2 unit bottom plates
 xxtpn bxp PH1 X2P VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles 100 fF within Phi1 with margin

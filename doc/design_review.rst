@@ -37,7 +37,7 @@ first cut show; a finding whose test is not built yet says which part will close
      - Decision-dependent threshold errors stay within 0.25 mV at the comparator. The first
        cut's were over 1 mV: the DAC's reference switches had a higher resistance at VREFPQ
        than at VREFNQ and turned the comparator's common kickback differential. Their pfets
-       are now as strong as their nfets.
+       are three times wider, which removes the error at tt and ff_hot; ss_cold is open.
      - ``conversion`` bench's transfer check at 1 mV either side of every threshold, at
        every corner; modulator bench swing; the model over 400 tone phases comes with the
        model.

@@ -16,16 +16,17 @@ top plates down by about 30 mV. The kick divides between the top plate and the D
 plates, which sit behind their reference switches. After the first decision the P side's
 2Cu is on VREFPQ (1.0 V) and the N side's on VREFNQ (0.8 V), or the reverse. The switches
 were transmission gates whose pfet (lvt, 0.35 um long) was much weaker than their nfet, so
-the nfet set the resistance, and it is about 1.5 times higher at 1.0 V than at 0.8 V. The
+the nfet set the resistance, which by a square-law estimate (not simulated) is about 1.5
+times higher at 1.0 V than at 0.8 V. The
 two sides therefore took the common kick unequally, and a differential error that follows
 the first decision appeared at the comparator.
 
 ## Fix
 
-The pfets of every VREFPQ, VCM and VREFNQ switch of the adder are three times wider, so each
-transmission gate has about the same resistance from 0.8 to 1.0 V and the kick stays common.
+The pfets of every VREFPQ, VCM and VREFNQ switch of the adder are three times wider, to bring
+the two resistances together; the resistances themselves were not simulated, the decisions were.
 On a development copy of the bench that saved every decision (16 cycles, signoff sim, tt), the decisions at residues of 1 mV went from 3 wrong
-of 7 to none of 7 (doubling the nfets as well also gave none; halving the comparator's input
+of 7 to none of 7 (six times the pfets with twice the nfets also gave none; halving the comparator's input
 pair still left 2 wrong). The transfer check of the conversion bench (wrong_codes) is the row that guards it.
 
 ## Still open at ss_cold
@@ -33,8 +34,8 @@ pair still left 2 wrong). The transfer check of the conversion bench (wrong_code
 With the fix the conversion bench gives 0 wrong codes at tt and at ff_hot, but 6 of 22 at
 ss_cold, now inward (signoff sim, each corner). Development copies of the bench at ss_cold
 that saved every decision show two more causes, each over 1 mV at the comparator: the first
-decision of a conversion, taken with every bottom plate at VCM, leans to 0 (the comparator's
-own imbalance at 1.62 V and 0 C), and the top plates are still settling by about 0.2 mV a
+decision of a conversion, taken with every bottom plate at VCM, leans to 0 in both such decisions
+seen (most likely the comparator's own imbalance at 1.62 V and 0 C, not yet shown), and the top plates are still settling by about 0.2 mV a
 nanosecond when the second decision's clock comes (the DAC-settle delay is short for the slow
 switches). Wider reference switches (twice and four times, n and p) and a halved comparator
 input pair each still left 2 or 3 of 7 such decisions wrong. The row stays on the pending
