@@ -44,13 +44,16 @@ rx2p x2p_src x2p 1k
 rx2n x2n_src x2n 1k
 
 * phases, with DONE held high so that the comparator stays in reset
-xphases vddd 0 clk ready vddd ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb cmpclk clock_phases
+xphases vddd 0 clk ready vddd settled ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb cmpclk clock_phases
 xdut vdda 0 vddd 0 up un x1p x1n x2p x2n vcm vrefpq vrefnq
-+ ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb cmpclk 0 0 0 0 data ready quantizer
++ ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb cmpclk 0 0 0 0 data ready settled quantizer
+
+* A 5 ns step moved both weights by under 0.001 % from a 0.5 ns step at all three corners
+* and is faster, which the mismatch samples need.
 
 * samples, 200 ns into each Phi2
 .option reltol=1e-5 vntol=1e-8
-.tran 0.5n {t4+200n}
+.tran 5n {t4+200n}
 .meas tran pzero find v(xdut.topp) at={t1-100n}
 .meas tran nzero find v(xdut.topn) at={t1-100n}
 .meas tran pu find v(xdut.topp) at={t2-100n}
@@ -65,5 +68,7 @@ xdut vdda 0 vddd 0 up un x1p x1n x2p x2n vcm vrefpq vrefnq
 .meas tran vx2 param={px2-nx2}
 .meas tran x1_error_pct param={100*abs((vx1-vzero)/(2*(vu-vzero))-1)}
 .meas tran x2_error_pct param={100*abs((vx2-vzero)/(vu-vzero)-1)}
+.meas tran x1_signed_error_pct param={100*((vx1-vzero)/(2*(vu-vzero))-1)}
+.meas tran x2_signed_error_pct param={100*((vx2-vzero)/(vu-vzero)-1)}
 .meas tran top_gain param={(vu-vzero)/(-2*step)}
 .end

@@ -1,5 +1,6 @@
 """Whole modulator on transistors for 256 cycles: SINAD and integrator swings."""
 
+import os
 import resource
 
 import numpy as np
@@ -9,7 +10,8 @@ from testbench import FULL_SCALE, PERIOD, SAVED, TONE_HZ, deck, environment, rea
 from analysis.spectrum import sinad_db
 from analysis.waveforms import swing_pct
 
-CYCLES = 256
+# 256 cycles in sign-off; a shorter run for debugging a corner (make modulator-debug) sets it lower
+CYCLES = int(os.environ.get("MODULATOR_CYCLES", "256"))
 
 
 def main():

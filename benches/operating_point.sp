@@ -31,7 +31,7 @@ rinn vcm inn 1k
 * clock
 vclk clk_src 0 pulse(0 {vdd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
 xclkbuf clk_src 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2
-xphases vddd 0 clk 0 vddd ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb cmpclk clock_phases
+xphases vddd 0 clk 0 vddd 0 ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb cmpclk clock_phases
 ccmpclk cmpclk 0 5f
 
 * reset first, then codes k = 3, 4, 4, 3

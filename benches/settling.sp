@@ -34,7 +34,7 @@ rinn inn_src inn 1k
 vclkfast clk_fast 0 pulse(0 {vdd} {tfast/2} 1n 1n {tfast/2-1n} {tfast} {nfast})
 vclkslow clk_src clk_fast pulse(0 {vdd} {tslow} 1n 1n {tclk/2-1n} {tclk})
 xclkbuf clk_src 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2
-xphases vddd 0 clk 0 vddd ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb cmpclk clock_phases
+xphases vddd 0 clk 0 vddd 0 ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb cmpclk clock_phases
 ccmpclk cmpclk 0 5f
 
 * DAC codes k = 5 in the first integration and k = 2 in the second, so X1 steps by

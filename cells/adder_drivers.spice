@@ -1,7 +1,7 @@
 * Interlocked gate drivers for the adder's bottom-plate switches
 .subckt adder_drivers VDDD VSSD PH1B PH2B MUP MDN LUP LDN
 + TRACKM TRACKMB MIDM MIDMB UPM UPMB DOWNM DOWNMB
-+ TRACKL TRACKLB MIDL MIDLB UPL UPLB DOWNL DOWNLB
++ TRACKL TRACKLB MIDL MIDLB UPL UPLB DOWNL DOWNLB SETTLED
 
 * A reference switch closes only after the VCM switch has opened and while PH1 is low,
 * and tracking waits for both reference switches, so no two inputs ever share a plate.
@@ -25,4 +25,49 @@ xldown LDN MIDLB PH1B VSSD VSSD VDDD VDDD DOWNL sky130_fd_sc_hd__and3_1
 xldownb DOWNL VSSD VSSD VDDD VDDD DOWNLB sky130_fd_sc_hd__inv_1
 xltrack PH1B UPL DOWNL VSSD VSSD VDDD VDDD TRACKL sky130_fd_sc_hd__nor3_1
 xltrackb TRACKL VSSD VSSD VDDD VDDD TRACKLB sky130_fd_sc_hd__inv_1
+
+* DAC settled flag
+* Each group's flag rises once the pfet gates that its switches were asked for have fallen
+* and a settle delay has passed. The delay is kit gates loaded by MIM, so it slows with the
+* switches at the slow corners, and it runs once a conversion: it is cleared in Phi1.
+* Three stages give about 7 ns at ss, 1.62 V, 85 C, where the top plates settle to 0.25 mV
+* about 4 ns after the pfet gates fall (time constant near 0.7 ns).
+xsettrig MIDMB MIDLB VSSD VSSD VDDD VDDD at_vcm sky130_fd_sc_hd__nor2_1
+xmsettrig UPMB DOWNMB VSSD VSSD VDDD VDDD at_refm sky130_fd_sc_hd__nand2_1
+xlsettrig UPLB DOWNLB VSSD VSSD VDDD VDDD at_refl sky130_fd_sc_hd__nand2_1
+
+* bottom plates at VCM
+xvcm1 at_vcm at_vcm VSSD VSSD VDDD VDDD vcm1 sky130_fd_sc_hd__and2_1
+xvcm1c vcm1 VSSD sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xvcm2 at_vcm vcm1 VSSD VSSD VDDD VDDD vcm2 sky130_fd_sc_hd__and2_1
+xvcm2c vcm2 VSSD sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xvcm3 at_vcm vcm2 VSSD VSSD VDDD VDDD vcm3 sky130_fd_sc_hd__and2_1
+xvcm3c vcm3 VSSD sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xvcm4 at_vcm vcm3 VSSD VSSD VDDD VDDD vcm_ok sky130_fd_sc_hd__and2_1
+
+* X1 pair on its reference
+xrefm1 at_refm at_refm VSSD VSSD VDDD VDDD refm1 sky130_fd_sc_hd__and2_1
+xrefm1c refm1 VSSD sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xrefm2 at_refm refm1 VSSD VSSD VDDD VDDD refm2 sky130_fd_sc_hd__and2_1
+xrefm2c refm2 VSSD sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xrefm3 at_refm refm2 VSSD VSSD VDDD VDDD refm3 sky130_fd_sc_hd__and2_1
+xrefm3c refm3 VSSD sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xrefm4 at_refm refm3 VSSD VSSD VDDD VDDD refm_ok sky130_fd_sc_hd__and2_1
+
+* U unit on its reference
+xrefl1 at_refl at_refl VSSD VSSD VDDD VDDD refl1 sky130_fd_sc_hd__and2_1
+xrefl1c refl1 VSSD sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xrefl2 at_refl refl1 VSSD VSSD VDDD VDDD refl2 sky130_fd_sc_hd__and2_1
+xrefl2c refl2 VSSD sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xrefl3 at_refl refl2 VSSD VSSD VDDD VDDD refl3 sky130_fd_sc_hd__and2_1
+xrefl3c refl3 VSSD sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xrefl4 at_refl refl3 VSSD VSSD VDDD VDDD refl_ok sky130_fd_sc_hd__and2_1
+
+* flag of the step the controller is on
+* Before the first decision the plates must be at VCM; after it the X1 pair must be on its
+* reference, and after the second the U unit too.
+xmreq MUP MDN VSSD VSSD VDDD VDDD m_asked sky130_fd_sc_hd__or2_1
+xlreqn LUP LDN VSSD VSSD VDDD VDDD l_not_asked sky130_fd_sc_hd__nor2_1
+xafter l_not_asked refl_ok refm_ok VSSD VSSD VDDD VDDD refs_ok sky130_fd_sc_hd__o21a_1
+xsettled vcm_ok refs_ok m_asked VSSD VSSD VDDD VDDD SETTLED sky130_fd_sc_hd__mux2_1
 .ends

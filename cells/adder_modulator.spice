@@ -4,7 +4,7 @@
 
 xbias VDDA VSSA IBIAS ib1 ib2 bias_tree
 
-xphases VDDD VSSD CLK ready done ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb cmpclk clock_phases
+xphases VDDD VSSD CLK ready done settled ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb cmpclk clock_phases
 
 xint1 VDDA VSSA VDDD VSSD INP INN VCM VCMI VREFP VREFN ib1 x1p x1n
 + ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb sel6 sel5 sel4 sel3 sel2 sel1 sel0 run integrator1
@@ -13,7 +13,7 @@ xint2 VDDA VSSA VDDD VSSD x1p x1n VCM VCMI ib2 x2p x2n
 + ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb run integrator2
 
 xquant VDDA VSSA VDDD VSSD INP INN x1p x1n x2p x2n VCM VREFPQ VREFNQ
-+ ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb cmpclk mup mdn lup ldn data ready quantizer
++ ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb cmpclk mup mdn lup ldn data ready settled quantizer
 
 xcontrol VDDD VSSD CLK RST_N ready data DOUT2 DOUT1 DOUT0 done mup mdn lup ldn
 + sel6 sel5 sel4 sel3 sel2 sel1 sel0 run controller

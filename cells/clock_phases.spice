@@ -1,5 +1,5 @@
 * Non-overlapping phases, early copies and SAR comparator clock, built from kit cells
-.subckt clock_phases VDDD VSSD CLK READY DONE PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB CMPCLK
+.subckt clock_phases VDDD VSSD CLK READY DONE SETTLED PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB CMPCLK
 
 * clock input
 xclkin CLK VSSD VSSD VDDD VDDD clk_n sky130_fd_sc_hd__inv_2
@@ -39,32 +39,23 @@ xph2b late2 VSSD VSSD VDDD VDDD PH2B sky130_fd_sc_hd__inv_4
 xph2e early2 VSSD VSSD VDDD VDDD PH2E sky130_fd_sc_hd__buf_4
 xph2eb early2 VSSD VSSD VDDD VDDD PH2EB sky130_fd_sc_hd__inv_2
 
-* SAR start delay
-* Lets the adder's bottom plates reach VCM before the first comparison.
-xs1 PH2 VSSD VSSD VDDD VDDD s1n sky130_fd_sc_hd__inv_1
-xs1c s1n VSSD sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xs2 s1n VSSD VSSD VDDD VDDD s2p sky130_fd_sc_hd__inv_1
-xs2c s2p VSSD sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xs3 s2p VSSD VSSD VDDD VDDD s3n sky130_fd_sc_hd__inv_1
-xs3c s3n VSSD sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xs4 s3n VSSD VSSD VDDD VDDD start sky130_fd_sc_hd__inv_1
-
-* DAC-settle delay
-* READY high forces every stage at once, and the chain only runs after READY falls,
-* so a 1 ns READY pulse is stretched to READY's fall plus the chain delay.
+* decision hold
+* A latch set by READY and cleared a delay after READY falls, for any width of the READY
+* pulse. It keeps the comparator in reset until the controller's new request has reached the
+* DAC flag, which then holds it until the switches have settled.
 xrn READY VSSD VSSD VDDD VDDD ready_n sky130_fd_sc_hd__inv_1
-xr1 READY READY VSSD VSSD VDDD VDDD r1 sky130_fd_sc_hd__nor2_1
-xr1c r1 VSSD sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xr2 ready_n r1 VSSD VSSD VDDD VDDD r2 sky130_fd_sc_hd__nand2_1
-xr2c r2 VSSD sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xr3 READY r2 VSSD VSSD VDDD VDDD r3 sky130_fd_sc_hd__nor2_1
-xr3c r3 VSSD sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xr4 ready_n r3 VSSD VSSD VDDD VDDD ready_held sky130_fd_sc_hd__nand2_1
+xholdset READY hold VSSD VSSD VDDD VDDD hold_n sky130_fd_sc_hd__nor2_1
+xholdq hold_n hold_clear VSSD VSSD VDDD VDDD hold sky130_fd_sc_hd__nor2_1
+xhold1 hold ready_n VSSD VSSD VDDD VDDD hold1 sky130_fd_sc_hd__and2_1
+xhold1c hold1 VSSD sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xhold2 hold hold1 VSSD VSSD VDDD VDDD hold2 sky130_fd_sc_hd__and2_1
+xhold2c hold2 VSSD sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xhold3 ready_n hold2 VSSD VSSD VDDD VDDD hold_clear sky130_fd_sc_hd__and2_1
 
 * comparator clock
-xgate READY ready_held DONE VSSD VSSD VDDD VDDD idle sky130_fd_sc_hd__nor3_1
+xgate READY hold DONE VSSD VSSD VDDD VDDD idle sky130_fd_sc_hd__nor3_1
 * clk_n ends the conversion window at CLK rise: there the controller clears DONE while PH2 is
 * still high, and without it the comparator fired a fourth time at the start of Phi1.
-xand PH2 start idle clk_n VSSD VSSD VDDD VDDD cmp_go sky130_fd_sc_hd__and4_1
+xand PH2 SETTLED idle clk_n VSSD VSSD VDDD VDDD cmp_go sky130_fd_sc_hd__and4_1
 xcmp cmp_go VSSD VSSD VDDD VDDD CMPCLK sky130_fd_sc_hd__buf_2
 .ends

@@ -2,7 +2,7 @@
 .subckt comparator VDDA VSSA VDDD VSSD INP INN CLK DATA READY
 
 * tail and input pair
-xtail tail CLK VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the evaluation current, a few ns per decision at ss_cold
+xtail tail CLK VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak on purpose: the pair's sources then drop little at the clock edge, which keeps the kick on the top plates small (about 5 ns a decision at ss_cold)
 xinp dp INP tail VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ area for a 5 mV offset sigma with margin
 xinn dn INN tail VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xinp
 

@@ -1,6 +1,6 @@
 * Quantizer core: passive adder, its switch drivers and the comparator
 .subckt quantizer VDDA VSSA VDDD VSSD UP UN X1P X1N X2P X2N VCM VREFPQ VREFNQ
-+ PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB CMPCLK MUP MDN LUP LDN DATA READY
++ PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB CMPCLK MUP MDN LUP LDN DATA READY SETTLED
 
 * adder and DAC
 xadder VDDA VSSA TOPP TOPN UP UN X1P X1N X2P X2N VCM VREFPQ VREFNQ
@@ -9,7 +9,7 @@ xadder VDDA VSSA TOPP TOPN UP UN X1P X1N X2P X2N VCM VREFPQ VREFNQ
 
 xdrivers VDDD VSSD PH1B PH2B MUP MDN LUP LDN
 + TRACKM TRACKMB MIDM MIDMB UPM UPMB DOWNM DOWNMB
-+ TRACKL TRACKLB MIDL MIDLB UPL UPLB DOWNL DOWNLB adder_drivers
++ TRACKL TRACKLB MIDL MIDLB UPL UPLB DOWNL DOWNLB SETTLED adder_drivers
 
 * comparator
 * The top plates carry -Y/4, so the negative plate goes to the positive input.
@@ -36,4 +36,5 @@ cdownl DOWNL VSSD 8f
 cdownlb DOWNLB VSSD 8f
 cdata DATA VSSD 5f
 cready READY VSSD 5f
+csettled SETTLED VSSD 5f
 .ends

@@ -29,15 +29,10 @@ On a development copy of the bench that saved every decision (16 cycles, signoff
 of 7 to none of 7 (six times the pfets with twice the nfets also gave none; halving the comparator's input
 pair still left 2 wrong). The transfer check of the conversion bench (wrong_codes) is the row that guards it.
 
-## Still open at ss_cold
+## What was left at ss_cold
 
-With the fix the conversion bench gives 0 wrong codes at tt and at ff_hot, but 6 of 22 at
-ss_cold, now inward (signoff sim, each corner). Development copies of the bench at ss_cold
-that saved every decision show two more causes, each over 1 mV at the comparator: the first
-decision of a conversion, taken with every bottom plate at VCM, leans to 0 in both such decisions
-seen (most likely the comparator's own imbalance at 1.62 V and 0 C, not yet shown), and the top plates are still settling by about 0.2 mV a
-nanosecond when the second decision's clock comes (the DAC-settle delay is short for the slow
-switches). Wider reference switches (twice and four times, n and p) and a halved comparator
-input pair each still left 2 or 3 of 7 such decisions wrong. The row stays on the pending
-list with its figure; the next step is a longer DAC-settle delay at the slow corner and a
-look at the comparator's output loading at 1.62 V.
+With the fix the conversion bench gave 0 wrong codes at tt and at ff_hot, but 6 of 22 at
+ss_cold, now inward. The lean of the first decision that this note once suspected was not
+the cause. Saved runs of the reworked bench showed two others, the SAR clock racing the DAC
+and the tail's kick made differential by the reference switches, and both are fixed as the
+note on the SAR clock's race with its DAC describes.
