@@ -69,9 +69,15 @@ def controller(settings, name):
     return Path(name).name
 
 
-def deck(settings, cycles, controller_file, controller_lines="", saved=SAVED, table="table.txt", amplitude=0.2):
-    """The deck text. amplitude is the peak of each input pin's swing, so 0.2 V is -6 dBFS."""
+def deck(settings, cycles, controller_file, controller_lines="", saved=SAVED, table="table.txt", amplitude=0.2,
+         sources=None):
+    """The deck text. amplitude is the peak of each input pin's swing, so 0.2 V is -6 dBFS.
+
+    sources, when given, holds the deck lines that drive source_p and source_n in place of the tone.
+    """
     stop = START + cycles * PERIOD + 0.5 * PERIOD
+    tone = f"""vinp source_p 0 sin(0.9 {amplitude} {TONE_HZ} {START})
+vinn source_n 0 sin(0.9 {-amplitude} {TONE_HZ} {START})"""
     parents = "\n".join(f'.include "{ROOT / name}"' for name in PARENTS)
     # Kit cells that no listed cell uses (the parents', the controller's and the bench's own) come from
     # the kit's library last; ngspice keeps the first definition of a subcircuit.
@@ -103,8 +109,7 @@ xclk clock_source 0 0 clock_supply clock_supply clk sky130_fd_sc_hd__clkbuf_4
 vrst rst_n 0 pwl(0 0 {RELEASE} 0 {RELEASE + 1e-9} {{vdd}})
 
 * input tone through the channel amplifier's 1 kOhm
-vinp source_p 0 sin(0.9 {amplitude} {TONE_HZ} {START})
-vinn source_n 0 sin(0.9 {-amplitude} {TONE_HZ} {START})
+{sources or tone}
 rinp source_p inp 1k
 rinn source_n inn 1k
 
@@ -116,7 +121,16 @@ cdout0 dout0 0 10f
 .options {OPTIONS}
 .save {' '.join(saved)}
 .tran 1n {stop:.6e} 0 {TMAX:.3e} uic
-.control
+{run_and_write(saved, table)}"""
+
+
+def run_and_write(saved, table):
+    """The deck's control block: runs the transient and writes the saved vectors to a table.
+
+    xtrtol=7 keeps SPICE's usual truncation-error tolerance, which ngspice lowers to 1 for the
+    whole deck once an XSPICE device is in it.
+    """
+    return f""".control
 set xtrtol=7
 run
 set wr_singlescale
