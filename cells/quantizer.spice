@@ -16,8 +16,8 @@ xdrivers VDDD VSSD PH1B PH2B MUP MDN LUP LDN
 xcomp VDDA VSSA VDDD VSSD TOPN TOPP CMPCLK DATA READY comparator
 
 * estimated wire loads
-ctopp TOPP VSSA 20f
-ctopn TOPN VSSA 20f
+* The top plates' wiring comes with the drawn adder's extracted netlist. These are the
+* driver nets' runs from the drivers to the adder.
 ctrackm TRACKM VSSD 8f
 ctrackmb TRACKMB VSSD 8f
 cmidm MIDM VSSD 8f
