@@ -34,9 +34,23 @@ crossings: setup build
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The models configuration holds the three 256-cycle runs, the longest path, so the drawn cells'
+# configurations run beside it on the cores that it leaves free. Each log is printed whole at the end.
+CORES := $(shell nproc)
+MODELS_CORES := $(shell n=$$(( $(CORES) - 2 )); [ $$n -lt 1 ] && n=1; echo $$n)
+
 signoff: build
 	@echo "== signoff/pending"; cat signoff/pending
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p build/logs
+	@status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  if [ $$name = adder_modulator ]; then cores=$(MODELS_CORES); else cores=1; fi; \
+	  signoff run -j $$cores $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 test: setup build pytest signoff
 

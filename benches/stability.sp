@@ -77,16 +77,22 @@ cwopd opd 0 20f
 cwond ond 0 20f
 
 * loop breaks
-* A differential AC source in series with each OTA gate. The summing node drives
-* a few pF and the gate about 0.1 pF, so the injection reads the loop gain directly.
-vipa gatepa spa dc 0 ac 0.5
-vina gatena sna dc 0 ac -0.5
-vipb gatepb spb dc 0 ac 0.5
-vinb gatenb snb dc 0 ac -0.5
-vipc gatepc spc dc 0 ac 0.5
-vinc gatenc snc dc 0 ac -0.5
-vipd gatepd spd dc 0 ac 0.5
-vind gatend snd dc 0 ac -0.5
+* Each summing node reaches its OTA gate through a series voltage injector and a zero-volt
+* current sense, with a current injector on the junction. A first AC run drives the voltage
+* injectors and a second the current injectors, both differentially, and analysis/loop_gain.py
+* combines the two. Voltage injection alone reads high in Phi2, where the summing node sees only Cf.
+.subckt break sump sumn gatep gaten
+vip jp sump dc 0 ac 0.5
+vin jn sumn dc 0 ac -0.5
+vsp jp gatep dc 0
+vsn jn gaten dc 0
+iip 0 jp dc 0 ac 0
+iin 0 jn dc 0 ac 0
+.ends
+xbreaka spa sna gatepa gatena break
+xbreakb spb snb gatepb gatenb break
+xbreakc spc snc gatepc gatenc break
+xbreakd spd snd gatepd gatend break
 
 * operating-point bleeds
 * The summing nodes and CMC have no DC path in a held phase. 1 Gohm bleeds give them
@@ -127,45 +133,36 @@ foreach tag a b c d e
   let shift = v(vcm) - v(xota{$tag}.vbn)
   alter @v.xbleed{$tag}.vsh[dc] = shift
 end
-ac dec 40 1k 1g
 
-let ta = -(v(spa) - v(sna)) / (v(gatepa) - v(gatena))
-let tb = -(v(spb) - v(snb)) / (v(gatepb) - v(gatenb))
-let tc = -(v(spc) - v(snc)) / (v(gatepc) - v(gatenc))
-let td = -(v(spd) - v(snd)) / (v(gatepd) - v(gatend))
+* voltage injection, and OTA1 open loop
+ac dec 40 1k 1g
 let ae = (v(ope) - v(one)) / (v(ipe) - v(ine))
-let maga = db(ta)
-let phasea = 180 / pi * cph(ta)
-meas ac fca when maga=0 fall=1
-meas ac pha find phasea at=$&fca
-let magb = db(tb)
-let phaseb = 180 / pi * cph(tb)
-meas ac fcb when magb=0 fall=1
-meas ac phb find phaseb at=$&fcb
-let magc = db(tc)
-let phasec = 180 / pi * cph(tc)
-meas ac fcc when magc=0 fall=1
-meas ac phc find phasec at=$&fcc
-let magd = db(td)
-let phased = 180 / pi * cph(td)
-meas ac fcd when magd=0 fall=1
-meas ac phd find phased at=$&fcd
 let mage = db(ae)
 meas ac gain_db find mage at=1k
 meas ac fe when mage=0 fall=1
-
-let int1_pm_phi1_deg = 180 + pha
-let int1_pm_phi2_deg = 180 + phb
-let int2_pm_phi1_deg = 180 + phc
-let int2_pm_phi2_deg = 180 + phd
-let int1_pm_deg = 0.5 * (int1_pm_phi1_deg + int1_pm_phi2_deg - abs(int1_pm_phi1_deg - int1_pm_phi2_deg))
-let int2_pm_deg = 0.5 * (int2_pm_phi1_deg + int2_pm_phi2_deg - abs(int2_pm_phi1_deg - int2_pm_phi2_deg))
-let int1_fc_phi1_mhz = fca / 1e6
-let int1_fc_phi2_mhz = fcb / 1e6
-let int2_fc_phi1_mhz = fcc / 1e6
-let int2_fc_phi2_mhz = fcd / 1e6
 let gbw_mhz = fe / 1e6
-print int1_pm_deg int2_pm_deg int1_pm_phi1_deg int1_pm_phi2_deg int2_pm_phi1_deg int2_pm_phi2_deg
-print int1_fc_phi1_mhz int1_fc_phi2_mhz int2_fc_phi1_mhz int2_fc_phi2_mhz gbw_mhz gain_db
+print gbw_mhz gain_db
+foreach tag a b c d
+  let vx_{$tag} = v(sp{$tag}) - v(sn{$tag})
+  let vy_{$tag} = v(xbreak{$tag}.jp) - v(xbreak{$tag}.jn)
+end
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata stability_voltage.txt vx_a vy_a vx_b vy_b vx_c vy_c vx_d vy_d
+
+* current injection
+foreach tag a b c d
+  alter @v.xbreak{$tag}.vip[acmag] = 0
+  alter @v.xbreak{$tag}.vin[acmag] = 0
+  alter @i.xbreak{$tag}.iip[acmag] = 0.5
+  alter @i.xbreak{$tag}.iin[acmag] = -0.5
+end
+ac dec 40 1k 1g
+foreach tag a b c d
+  let ix_{$tag} = i(v.xbreak{$tag}.vin) - i(v.xbreak{$tag}.vip)
+  let iy_{$tag} = i(v.xbreak{$tag}.vsp) - i(v.xbreak{$tag}.vsn)
+end
+wrdata stability_current.txt ix_a iy_a ix_b iy_b ix_c iy_c ix_d iy_d
 .endc
 .end

@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before any circuit was designed, by reading it and by working
 concrete cases through it in a behavioural loop. Each finding below is a failing case of
 the plan, the fix that the design carries, and the test or run that covers it. A second
-reading of the plan added the cases S1 and S2. The status column says what the runs of this
-first cut show; a finding whose test is not built yet says which part will close it.
+reading of the plan added the cases S1 and S2, and a review of the first whole circuit
+added D1 to D3. A finding whose test is not built yet says which part will close it.
 
 .. list-table::
    :header-rows: 1
@@ -27,20 +27,20 @@ first cut show; a finding whose test is not built yet says which part will close
        in SystemVerilog vanished in Icarus.
      - serious
      - Each bit is taken from the comparator's output latch on the falling edge of READY. The
-       start and DAC-settle delays are kit cells in ``clock_phases``.
+       SAR clock's holds and waits are kit cells in ``clock_phases`` and ``adder_drivers``.
      - Controller bench case with DATA and READY changing in one time step; the ``conversion``
        bench's transfer check (``wrong_codes``).
    * - R3
      - The swing row has no margin by construction, and 1 to 2 mV of decision-dependent
        threshold error pushes X1 past 25%.
      - serious
-     - Decision-dependent threshold errors stay within 0.25 mV at the comparator. The first
-       cut's were over 1 mV: the DAC's reference switches had a higher resistance at VREFPQ
-       than at VREFNQ and turned the comparator's common kickback differential. Their pfets
-       are three times wider, which removes the error at tt and ff_hot; ss_cold is open.
-     - ``conversion`` bench's transfer check at 1 mV either side of every threshold, at
-       every corner; modulator bench swing; the model over 400 tone phases comes with the
-       model.
+     - Decision-dependent threshold errors stay within 0.25 mV at the comparator. The DAC's
+       reference-switch pfets are three times wider, and the comparator's tail is weak, so the
+       kick of its clock edge stays small where the reference switches' resistances differ
+       (see D1).
+     - ``conversion`` bench's transfer check at 1 mV either side of every threshold, with X1
+       and X2 at 25% FS, at every corner; modulator bench swing; the model over 400 tone
+       phases comes with the model.
    * - R4
      - A reset released in Phi2 integrates an undecided code, and X1 reaches 87.5%.
      - serious
@@ -63,7 +63,9 @@ first cut show; a finding whose test is not built yet says which part will close
      - serious
      - Maximum stable amplitude published (about -1.5 dBFS); the model clips at the OTA's
        measured swing; recovery is shown.
-     - Overload bench, which comes with the corners.
+     - ``overload`` bench at ss_cold: 8 cycles at 0 dBFS, then -6 dBFS, with the cycles until
+       X1 and the codes are back (``recovery`` row, at most 16). The model's burst comes with
+       the model.
    * - R8
      - The PMOS input pair at VCMI had 0.04 to 0.14 V across its tail at ss_cold, and shorting
        Cf in reset cut it off.
@@ -74,9 +76,10 @@ first cut show; a finding whose test is not built yet says which part will close
      - One 256-cycle run was estimated at 45 minutes, and the plan had six.
      - serious
      - One command bench per corner; power from a short bench at tt; start-up on the
-       integrators and clock phases only.
-     - CPU time of the modulator bench at tt, printed as ``cpu_s``; over budget, so it stays on
-       the pending list.
+       integrators and clock phases only. The drawn cells' configurations run beside the
+       models configuration, and ``make modulator-debug`` runs a shorter record at one corner.
+     - CPU time of the modulator bench at each corner, printed as ``cpu_s``; over its 20-minute
+       budget, so it stays on the pending list.
    * - R10
      - The power figure missed the controller.
      - minor
@@ -108,10 +111,33 @@ first cut show; a finding whose test is not built yet says which part will close
      - serious
      - Each integrator's margin is measured in both phases and the lower one is reported;
        the 75 degree ceiling in Phi1 is dropped so OTA1's second pole can move up.
-     - ``stability`` bench prints both phases.
+     - ``stability`` bench prints both phases (see D2 for the method).
    * - S2
      - The open-loop replay of the agreement figures drifts, so 0.01% of gain error fails the
        integrator 2 row.
      - serious
      - The replay reloads both model states from the run's sampled X1 and X2 every 8 cycles.
      - Comes with the model, as a rule of its replay.
+   * - D1
+     - The SAR clock raced its DAC: at ss, 1.62 V, 85 C the second decision fired 1.2 ns after
+       READY fell, before the reference switches moved, and returned only codes 1 and 6 for
+       the middle code centres. Once fixed, the clock edge's kick on the top plates, made
+       differential by the unequal reference switches, still moved thresholds by over 1 mV.
+     - serious
+     - A READY hold latch that holds for any pulse width, a settled flag from the switch
+       drivers with a settle delay that starts when the switch gates move, and a weak
+       comparator tail.
+     - ``conversion`` bench with X1 and X2 at 25% FS and its common offset measured, at every
+       corner and at the crossings; modulator bench at ss_cold.
+   * - D2
+     - A loop break with a series voltage source alone overstated the margin in Phi2, where
+       the summing node sees only Cf1 and the gate.
+     - minor
+     - Voltage and current injection at the same break, combined by Middlebrook's formula.
+     - ``stability`` bench.
+   * - D3
+     - The 256-cycle run costs about 40 minutes of CPU at each corner.
+     - minor
+     - See R9.
+     - CPU time printed by the modulator bench.
+
