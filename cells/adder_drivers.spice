@@ -28,40 +28,26 @@ xltrackb TRACKL VSSD VSSD VDDD VDDD TRACKLB sky130_fd_sc_hd__inv_1
 
 * DAC settled flag
 * Each group's flag rises once the pfet gates that its switches were asked for have fallen
-* and a settle delay has passed. The delay is kit gates loaded by MIM, so it slows with the
-* switches at the slow corners, and it runs once a conversion: it is cleared in Phi1.
-* Three stages give about 7 ns at ss, 1.62 V, 85 C, where the top plates settle to 0.25 mV
-* about 4 ns after the pfet gates fall (time constant near 0.7 ns).
+* and a settle delay has passed. The delay is a kit buffer into a MIM load, so it slows with
+* the switches at the slow corners, and it runs once a conversion: it is cleared in Phi1.
+* The 16 um load gives about 8 ns at ss, 1.62 V, 85 C, where the top plates settle to 0.25 mV
+* about 4 ns after the pfet gates fall. The next gate's input takes the slow ramp, and one
+* stage costs the long runs far less than a chain of sharp ones.
 xsettrig MIDMB MIDLB VSSD VSSD VDDD VDDD at_vcm sky130_fd_sc_hd__nor2_1
 xmsettrig UPMB DOWNMB VSSD VSSD VDDD VDDD at_refm sky130_fd_sc_hd__nand2_1
 xlsettrig UPLB DOWNLB VSSD VSSD VDDD VDDD at_refl sky130_fd_sc_hd__nand2_1
 
 * bottom plates at VCM
-xvcm1 at_vcm at_vcm VSSD VSSD VDDD VDDD vcm1 sky130_fd_sc_hd__and2_1
-xvcm1c vcm1 VSSD sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xvcm2 at_vcm vcm1 VSSD VSSD VDDD VDDD vcm2 sky130_fd_sc_hd__and2_1
-xvcm2c vcm2 VSSD sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xvcm3 at_vcm vcm2 VSSD VSSD VDDD VDDD vcm3 sky130_fd_sc_hd__and2_1
-xvcm3c vcm3 VSSD sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xvcm4 at_vcm vcm3 VSSD VSSD VDDD VDDD vcm_ok sky130_fd_sc_hd__and2_1
+xvcm at_vcm VSSD VSSD VDDD VDDD vcm_ok sky130_fd_sc_hd__buf_1
+xvcmc vcm_ok VSSD sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * X1 pair on its reference
-xrefm1 at_refm at_refm VSSD VSSD VDDD VDDD refm1 sky130_fd_sc_hd__and2_1
-xrefm1c refm1 VSSD sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xrefm2 at_refm refm1 VSSD VSSD VDDD VDDD refm2 sky130_fd_sc_hd__and2_1
-xrefm2c refm2 VSSD sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xrefm3 at_refm refm2 VSSD VSSD VDDD VDDD refm3 sky130_fd_sc_hd__and2_1
-xrefm3c refm3 VSSD sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xrefm4 at_refm refm3 VSSD VSSD VDDD VDDD refm_ok sky130_fd_sc_hd__and2_1
+xrefm at_refm VSSD VSSD VDDD VDDD refm_ok sky130_fd_sc_hd__buf_1
+xrefmc refm_ok VSSD sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * U unit on its reference
-xrefl1 at_refl at_refl VSSD VSSD VDDD VDDD refl1 sky130_fd_sc_hd__and2_1
-xrefl1c refl1 VSSD sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xrefl2 at_refl refl1 VSSD VSSD VDDD VDDD refl2 sky130_fd_sc_hd__and2_1
-xrefl2c refl2 VSSD sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xrefl3 at_refl refl2 VSSD VSSD VDDD VDDD refl3 sky130_fd_sc_hd__and2_1
-xrefl3c refl3 VSSD sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xrefl4 at_refl refl3 VSSD VSSD VDDD VDDD refl_ok sky130_fd_sc_hd__and2_1
+xrefl at_refl VSSD VSSD VDDD VDDD refl_ok sky130_fd_sc_hd__buf_1
+xreflc refl_ok VSSD sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * flag of the step the controller is on
 * Before the first decision the plates must be at VCM; after it the X1 pair must be on its

@@ -40,17 +40,15 @@ xph2e early2 VSSD VSSD VDDD VDDD PH2E sky130_fd_sc_hd__buf_4
 xph2eb early2 VSSD VSSD VDDD VDDD PH2EB sky130_fd_sc_hd__inv_2
 
 * decision hold
-* A latch set by READY and cleared a delay after READY falls, for any width of the READY
-* pulse. It keeps the comparator in reset until the controller's new request has reached the
-* DAC flag, which then holds it until the switches have settled.
+* A latch set by READY and cleared one MIM-loaded gate after READY falls, for any width of
+* the READY pulse. It keeps the comparator in reset until the controller's new request has
+* reached the DAC flag, which then holds it until the switches have settled.
 xrn READY VSSD VSSD VDDD VDDD ready_n sky130_fd_sc_hd__inv_1
 xholdset READY hold VSSD VSSD VDDD VDDD hold_n sky130_fd_sc_hd__nor2_1
 xholdq hold_n hold_clear VSSD VSSD VDDD VDDD hold sky130_fd_sc_hd__nor2_1
 xhold1 hold ready_n VSSD VSSD VDDD VDDD hold1 sky130_fd_sc_hd__and2_1
-xhold1c hold1 VSSD sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xhold2 hold hold1 VSSD VSSD VDDD VDDD hold2 sky130_fd_sc_hd__and2_1
-xhold2c hold2 VSSD sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xhold3 ready_n hold2 VSSD VSSD VDDD VDDD hold_clear sky130_fd_sc_hd__and2_1
+xhold1c hold1 VSSD sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xhold2 ready_n hold1 VSSD VSSD VDDD VDDD hold_clear sky130_fd_sc_hd__and2_1
 
 * comparator clock
 xgate READY hold DONE VSSD VSSD VDDD VDDD idle sky130_fd_sc_hd__nor3_1

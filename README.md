@@ -20,43 +20,24 @@ passive adder. Target: 74 dB SNDR at the worst corner within 360 uW.
  IBIAS --> [bias_tree]
 ```
 
-## Results of this first cut
+## Quantizer core
 
-All figures are from the schematic (no block is drawn yet), from the whole configuration's
-`signoff run` in CI (a clean clone, commit a86c251) unless marked otherwise. Rows that the
-specification sets on extracted netlists are met here on the schematic only, and stay on the
-pending list until their block is drawn. The open items are listed in `signoff/pending`.
+The passive adder and the comparator are drawn by one klayout.db script
+(`layout/quantizer_core.py`, run by `make layout`) and are simulated as their extracted
+netlists in every bench that uses them. Both pass KLayout's and Magic's DRC and LVS through
+their own configurations, `signoff/passive_adder.toml` and `signoff/comparator.toml`.
 
-| row (limit) | tt | ss_cold | ff_hot | bench |
-|---|---|---|---|---|
-| converts_tt, converts: SINAD over 256 cycles (min 48 dB) | 52.55 dB | 44.23 dB (missed) | 50.30 dB | modulator |
-| swing_int1 (max 25 % FS) | 24.37 % | 58.64 % (missed) | 23.50 % | modulator |
-| swing_int2 (max 25 % FS) | 12.52 % | 68.12 % (missed) | 12.86 % | modulator |
-| power (max 360 uW, tt only) | 160.5 uW | - | - | power |
-| conversion_time (max 200 ns, ss_cold) | 27.8 ns | 50.2 ns | 18.5 ns | conversion |
-| quantizer_transfer, design review R2 (max 0 wrong codes) | 0 | 6 (missed) | 0 | conversion |
-| settling_int1 (max 300 ns) | 187.1 ns | 212.2 ns | 167.9 ns | settling |
-| settling_int2 (max 300 ns) | 143.8 ns | 167.1 ns | 128.6 ns | settling |
-| stability_int1, lower of Phi1 and Phi2 (min 60 deg) | 93.6 deg | 98.0 deg | 92.7 deg | stability |
-| stability_int2 (min 60 deg) | 92.0 deg | 96.5 deg | 91.5 deg | stability |
-| cm_startup (max 64 cycles) | 0 | 0 | 5 | startup |
-| comparator_offset, sigma of 50 samples (max 5 mV, ss_cold) | 2.97 mV (signoff sim, previous session) | 2.65 mV | - | comparator_offset |
-| adder_weight_x1 / x2 (max 1 %) | 0.0076 / 0.0032 % | 0.0003 / 0.0005 % | 0.0050 / 0.0047 % | adder_weights |
-| tail headroom R8, OTA1 run / reset (min 0.2 V) | - | 0.252 / 0.289 V | - | operating_point |
-| tail headroom R8, OTA2 run / reset (min 0.2 V) | - | 0.251 / 0.264 V | - | operating_point |
-| capacitor ratios R1 (max 0.1 %) | at most 3.6e-6 % at every corner | | | capacitor_ratio |
-| controller_bench (max 0 failures) | 0 | | | controller_bench |
-| controller flow: route violations; slow setup / hold; fast setup / hold | 0; 3.541 / 0.553 ns; 6.838 / 0.166 ns | | | controller_flow |
+| cell | floor plan | area |
+|---|---|---|
+| passive_adder | eight 6.9 um MIM units in one row (X2P UN X1P X1N X1N X1P UP X2N) inside a ring of 22 shorted dummies; each unit's switches in a column below it | 119.7 x 72.7 um |
+| comparator | StrongARM core whose right half mirrors its left, each half in common centroid with dummies; the output logic under a substrate cut on its own ground | 909 um2 |
 
-The sndr and agreement rows wait for the behavioural model. The
-256-cycle modulator run took 2202.5 s of CPU at tt in CI (2402.7 s at ss_cold, 2114.5 s at
-ff_hot), over the 20-minute budget of design review R9.
+![Passive adder layout](doc/plots/passive_adder_layout.png)
+![Comparator layout](doc/plots/comparator_layout.png)
 
-![Integrator outputs and codes of the 256-cycle run at tt](doc/plots/modulator_tt.png)
+## Results
 
-The plot shows the whole modulator at tt (signoff sim of the modulator bench, schematic, the same figures as CI): X1 and X2 at
-the sampling edges in percent of full scale, with the 25 % rows dashed, and the DOUT code
-of each cycle for the -6 dBFS, 5 kHz tone.
+@@RESULTS@@
 
 ## Tools and commands
 
@@ -66,6 +47,11 @@ Icarus Verilog, Yosys and the SKY130 kit under `PDK_ROOT`. Only a run whose last
 
     make modulator   # set-up, then the whole modulator at tt: prints sinad_db, swing1_pct,
                      # swing2_pct and writes doc/plots/modulator_tt.png
+    make modulator-debug CORNER=ss_cold CYCLES=64
+                     # a shorter whole-modulator run at one corner (at least 64 cycles)
+    make crossings   # each block's shortest bench at the crossings of the supply and
+                     # temperature ranges and at the two passives corners (outside CI)
+    make layout      # the drawn cells' GDS in build/layout
     make test        # set-up, pytest, builds the controller netlist, and signoff run on
                      # each configuration in signoff/ (what .ci/run calls)
 
@@ -74,6 +60,8 @@ Icarus Verilog, Yosys and the SKY130 kit under `PDK_ROOT`. Only a run whose last
 - `cells/`: one SPICE subcircuit a block; parents only connect leaves and hold wire loads.
 - `rtl/`: the SAR and DWA controller in SystemVerilog, its synthesis and flow scripts.
 - `benches/`: ngspice decks and the Python command benches.
-- `analysis/`: sinc3 decimation, sine fit, SINAD, sampled swing and power (with `tests/`).
-- `signoff/`: the configuration, the locked limits' copy and the pending list.
+- `analysis/`: sinc3 decimation, sine fit, SINAD, sampled swing and power, the quantizer's
+  transfer, loop gain by double injection and overload recovery (with `tests/`).
+- `layout/`: the klayout.db drawing of the quantizer core and its device generators.
+- `signoff/`: the configurations, the locked limits' copies and the pending list.
 - `doc/`: the design review table and design notes.
