@@ -30,9 +30,10 @@ xltrackb TRACKL VSSD VSSD VDDD VDDD TRACKLB sky130_fd_sc_hd__inv_1
 * Each group's flag rises once the pfet gates that its switches were asked for have fallen
 * and a settle delay has passed. The delay is a kit buffer into a MIM load, so it slows with
 * the switches at the slow corners, and it runs once a conversion: it is cleared in Phi1.
-* The 16 um load gives about 8 ns at ss, 1.62 V, 85 C, where the top plates settle to 0.25 mV
-* about 4 ns after the pfet gates fall. The next gate's input takes the slow ramp, and one
-* stage costs the long runs far less than a chain of sharp ones.
+* With the 16 um load, READY's fall to the next comparator clock takes 11.3 to 11.8 ns at
+* ss, 1.62 V, 85 C, where the top plates settle to 0.25 mV about 4 ns after the pfet gates
+* fall. The next gate's input takes the slow ramp, and one stage costs the long runs far
+* less than a chain of sharp ones.
 xsettrig MIDMB MIDLB VSSD VSSD VDDD VDDD at_vcm sky130_fd_sc_hd__nor2_1
 xmsettrig UPMB DOWNMB VSSD VSSD VDDD VDDD at_refm sky130_fd_sc_hd__nand2_1
 xlsettrig UPLB DOWNLB VSSD VSSD VDDD VDDD at_refl sky130_fd_sc_hd__nand2_1

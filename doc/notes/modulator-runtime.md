@@ -44,3 +44,21 @@ Still open: the 266-cycle run (reset and 256 cycles) took 2202.5 s of CPU at tt 
 of design review R9; it stays on the pending list with its measured time, and the bench's
 minutes is 90. Fewer kit cells in the switch drivers and the controller's buffers are the
 next step.
+
+## The SAR clock's waits cost time
+
+Seen: after the fix of the SAR clock's race, the three 256-cycle runs timed out at 90
+minutes (signoff sim at tt, ss_cold and ff_hot side by side, with 66 minutes of CPU each,
+on a machine loaded 8 to 18 deep). The same 8.6-cycle conversion deck at ss, 1.62 V, 85 C
+took 121 s of CPU with the old cells and 192 s with the new hold latch and settled flag,
+run side by side on one thread each.
+
+Cause: the new waits were chains of three MIM-loaded kit gates for each of three plate
+groups, so each conversion added nine slow ramps through kit cells.
+
+Fix: each settle delay is now one kit buffer into a larger MIM load, and the READY hold one
+loaded gate. On a two-conversion deck at ss, 1.62 V, 85 C this took 104 s of CPU against
+136 s for the three-gate chains, with the same codes. The weak comparator tail costs no
+time: the strong one took 121 s on the same deck. The CPU time of each corner's 256-cycle
+run in CI is in the closing table of the README.
+

@@ -27,12 +27,15 @@ The comparator clock now waits for what the DAC actually does:
 - `adder_drivers` gives a SETTLED flag. Before the first decision it waits for the pfet
   gates of the X1 pair's and U unit's VCM switches; after the first decision for the X1
   pair's reference switch gates, and after the second for the U unit's. Each group's flag
-  then waits a settle delay of three MIM-loaded kit gates, cleared in Phi1 so that it runs
-  once a conversion.
+  then waits a settle delay, cleared in Phi1 so that it runs once a conversion. The delay
+  was first three MIM-loaded kit gates, and is now one kit buffer into a 16 um MIM unit,
+  which cut the CPU time of a short conversion deck by about a quarter (see the runtime
+  note).
 
 In the same saved run the top plates settled with a time constant near 0.7 ns and were
-within 0.25 mV about 4 ns after the pfet gates fell. The conversion now takes 40.5 ns at
-ss, 1.62 V, 85 C, and the 8 code centres came out right with X1 and X2 at ±25 % FS.
+within 0.25 mV about 4 ns after the pfet gates fell. With the three-gate delay the
+conversion took 40.5 ns at ss, 1.62 V, 85 C, and the 8 code centres came out right with X1
+and X2 at ±25 % FS.
 
 ## Second cause: the comparator's kick, made differential by the DAC switches
 
@@ -50,5 +53,8 @@ error follows the previous decision, so it moves X1 (design review R3).
 
 The comparator's tail device is weak (0.42/2 um instead of 2/0.15 um), so the pair's
 sources move little when the clock rises. On the failing cases the weak tail gave the right
-code at ss, 1.62 V, 85 C (4 of 4, with 0.5/1 um too) and at ss_cold (6 of 6). A decision
-then takes about 5 ns at ss_cold, and the conversion about 60 ns, within its 200 ns row.
+code at ss, 1.62 V, 85 C (4 of 4, with 0.5/1 um too) and at ss_cold (6 of 6). With the
+one-buffer settle delays and the drawn adder and comparator extracted, the transfer part of
+the conversion bench gave no wrong code at ss_cold, at ss, 1.62 V, 85 C and at ff_hot
+(signoff sim, each 22 conversions). A decision near a threshold is slow with the weak tail,
+so the worst conversion took 106 ns at ss_cold, within its 200 ns row.
