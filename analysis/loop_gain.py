@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from analysis.waveforms import SimulationOutputError
+from analysis.waveforms import SimulationOutputError, read_rows
 
 # Tags of the stability bench's four breaks
 LOOPS = {"a": ("int1", "phi1"), "b": ("int1", "phi2"), "c": ("int2", "phi1"), "d": ("int2", "phi2")}
@@ -17,13 +17,7 @@ def read_complex_table(path, names):
 
     The header names the scale once and every complex vector twice, real part then imaginary part.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise SimulationOutputError(f"{path}: no such simulator output")
-    lines = path.read_text(errors="replace").splitlines()
-    if not lines:
-        raise SimulationOutputError(f"{path}: the file is empty")
-    header = lines[0].split()
+    header, table = read_rows(path, "frequencies")
     if not header or header[0] != "frequency":
         raise SimulationOutputError(f"{path}: the header does not start with frequency")
     for name in names:
@@ -32,21 +26,6 @@ def read_complex_table(path, names):
         column = header.index(name)
         if header[column:column + 2] != [name, name]:
             raise SimulationOutputError(f"{path}: {name} is not a complex vector (real and imaginary columns)")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != len(header):
-            raise SimulationOutputError(f"{path}:{number}: {len(words)} fields where the header has {len(header)}")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise SimulationOutputError(f"{path}:{number}: not a number in {line.strip()[:80]!r}") from None
-    if len(rows) < 2:
-        raise SimulationOutputError(f"{path}: fewer than two frequencies")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise SimulationOutputError(f"{path}: a value is not finite")
     if np.any(np.diff(table[:, 0]) <= 0) or table[0, 0] <= 0:
         raise SimulationOutputError(f"{path}: frequencies are not positive and rising")
 

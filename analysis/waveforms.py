@@ -9,8 +9,8 @@ class SimulationOutputError(ValueError):
     """The simulator's output is missing, cut short or garbled."""
 
 
-def read_table(path, names):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_rows(path, unit="time points"):
+    """Header and numeric rows of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
     if not path.is_file():
         raise SimulationOutputError(f"{path}: no such simulator output")
@@ -18,10 +18,6 @@ def read_table(path, names):
     if not lines:
         raise SimulationOutputError(f"{path}: the file is empty")
     header = lines[0].split()
-    wanted = ["time", *names]
-    missing = [name for name in wanted if name not in header]
-    if missing:
-        raise SimulationOutputError(f"{path}: no column {', '.join(missing)} (columns: {' '.join(header)})")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         words = line.split()
@@ -32,10 +28,20 @@ def read_table(path, names):
         except ValueError:
             raise SimulationOutputError(f"{path}:{number}: not a number in {line.strip()[:80]!r}") from None
     if len(rows) < 2:
-        raise SimulationOutputError(f"{path}: fewer than two time points")
+        raise SimulationOutputError(f"{path}: fewer than two {unit}")
     table = np.array(rows)
     if not np.all(np.isfinite(table)):
         raise SimulationOutputError(f"{path}: a value is not finite")
+    return header, table
+
+
+def read_table(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    header, table = read_rows(path)
+    wanted = ["time", *names]
+    missing = [name for name in wanted if name not in header]
+    if missing:
+        raise SimulationOutputError(f"{path}: no column {', '.join(missing)} (columns: {' '.join(header)})")
     if np.any(np.diff(table[:, 0]) < 0):
         raise SimulationOutputError(f"{path}: time runs backwards")
     return {name: table[:, header.index(name)] for name in wanted}
