@@ -13,6 +13,8 @@ for bench in $benches; do
     jobs+=("benches/crossings/passives.toml $bench ss_passives_low - ss_passives_low")
     jobs+=("benches/crossings/passives.toml $bench ff_passives_high - ff_passives_high")
 done
+# the quantizer's conversion also at typical process and the low supply (issue's timing part)
+case " $benches " in *" conversion "*) jobs+=("signoff/adder_modulator.toml conversion tt vdd=1.62 tt_1v62");; esac
 
 run() {
     set -- $1

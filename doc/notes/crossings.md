@@ -44,4 +44,19 @@ the CI run of commit 4870e1b, whose OTAs are the present ones, so the headroom i
 
 ## The quantizer at the crossings
 
-@@CONVERSION@@
+The conversion bench ran once at each crossing and at typical process on the low supply,
+with the drawn adder and comparator extracted, by `BENCHES=conversion bash benches/crossings/run.sh` (the script of `make crossings`, which
+adds the tt, 1.62 V case for this bench). Each run's 22 conversions drive X1 and X2 to 25 % FS
+in rotating signs, and wrong codes are judged against the thresholds shifted by the common
+offset that the same run bisects.
+
+| crossing | wrong codes | time_ns (max 200) | common offset (mV) | top-plate gain | CPU (s) |
+|---|---|---|---|---|---|
+| ss, 1.62 V, 85 C | 0 | 101.27 | 0.218 | 0.889 | 540 |
+| ff, 1.62 V, 85 C | 0 | 85.34 | 0.051 | 0.860 | 544 |
+| tt, 1.62 V, 27 C | 0 | 77.11 | 0.134 | 0.875 | 554 |
+| ss_passives_low | 0 | 100.11 | 0.024 | 0.859 | 567 |
+| ff_passives_high | 0 | 67.56 | 0.387 | 0.889 | 581 |
+
+Every crossing converts without a wrong code, and the slowest conversion (101 ns at ss,
+1.62 V, 85 C) stays inside the timing table's 130 ns budget.
