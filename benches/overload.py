@@ -4,10 +4,10 @@ import resource
 
 import numpy as np
 
-from testbench import FULL_SCALE, PERIOD, SAVED, START, TONE_HZ, deck, environment, read_table, sampled, simulate
+from testbench import (FULL_SCALE, PERIOD, SAVED, START, TONE_HZ, deck, environment, integrator_inputs, read_table,
+                       sampled, simulate)
 
 from analysis.overload import recovery_cycles
-from analysis.waveforms import SimulationOutputError, crossings, sample_at
 
 CYCLES = 32
 BURST = 8
@@ -31,15 +31,6 @@ def input_sources():
         lines.append(f"vin{side} source_{side} burst_{side} sin(0.9 {sign * NORMAL} {TONE_HZ} {START} 0 90)")
         lines.append(f"vburst{side} burst_{side} 0 pwl({points} {DROP + EDGE:.6e} 0)")
     return "\n".join(lines)
-
-
-def integrator_inputs(table, edges, vdd):
-    """Differential input at the first Phi2 top-plate opening after each sampling edge."""
-    openings = crossings(table["time"], table["v(xdut.ph2e)"], vdd / 2, rising=False)
-    following = np.searchsorted(openings, edges)
-    if following.size == 0 or following[-1] >= openings.size:
-        raise SimulationOutputError("the run ends before integrator 1 samples the last cycle's input")
-    return sample_at(table["time"], table["v(inp)"] - table["v(inn)"], openings[following])
 
 
 def main():

@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
@@ -21,18 +23,17 @@ FULL_SCALE = 0.8
 # releases the integrators at the following CLK rise, where the tone starts.
 RELEASE = 8.25 * PERIOD
 START = 10.5 * PERIOD
-# Simulator settings of the long runs: KLU, Gear integration, a time step that may grow to 5 ns
-# between edges, absolute tolerances of 10 uV and 100 pA, and xtrtol=7, which keeps SPICE's usual
-# truncation-error tolerance where ngspice would lower it to 1 for the whole deck because of the
-# XSPICE controller. They were chosen on 20-cycle development runs at tt that saved every comparator
-# decision: with trapezoidal integration and xtrtol=7 the solver stepped 0.8 ns across a comparator
-# clock edge and landed the StrongARM latch on the wrong side of inputs up to 45 mV (7 of 60
-# decisions wrong). Gear with xtrtol=7 gave the same 60 decisions as reltol 1e-4 and as trtol 1
-# (three differ from the input's sign, all within 2.1 mV: the comparator's own error), at 7 s of
-# CPU a cycle against 9 s for trtol 1 and 16 s for reltol 1e-4. A 20 ns step decided the first
-# conversion wrongly (code 6 for a zero input), so the step stays at 5 ns.
+# Simulator settings of the long runs: KLU, Gear integration, reltol 3e-4, a time step that may grow
+# to 5 ns between edges, absolute tolerances of 10 uV and 100 pA, and xtrtol=7, which keeps SPICE's
+# usual truncation-error tolerance where ngspice would lower it to 1 for the whole deck because of
+# the XSPICE controller. With reltol 1e-3 the solver stepped 0.4 ns across a slow comparator
+# decision and landed the SAR clock's hold latch set with READY low, so the comparator fired again
+# on an unchanged DAC and the controller took no bit (33 clocks in one conversion at tt). On the
+# same 7-cycle run at tt, reltol 3e-4 and trtol 1 both gave three clocks and three READY pulses in
+# every conversion, at 192 s and 224 s of CPU. A 20 ns step decided the first conversion wrongly
+# (code 6 for a zero input), so the step stays at 5 ns.
 TMAX = 5e-9
-OPTIONS = "klu method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15"
+OPTIONS = "klu method=gear reltol=3e-4 abstol=1e-10 vntol=1e-5 chgtol=1e-15"
 
 PARENTS = ["cells/integrator1.spice", "cells/integrator2.spice", "cells/quantizer.spice", "cells/adder_modulator.spice"]
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
@@ -155,7 +156,11 @@ def simulate(settings, text, name):
 
 
 def sampled(table, vdd, cycles):
-    """X1, X2 (differential, volts) at the sampling edges and DOUT codes at CLK fall, over the run's cycles."""
+    """X1, X2 (differential, volts) at the sampling edges and DOUT read at CLK fall, over the run's cycles.
+
+    DOUT changes at CLK rise, so the reading at an edge's own CLK fall is the code of the edge
+    before it. A code goes with its own samples one reading later.
+    """
     time = table["time"]
     half = vdd / 2
     released = crossings(time, table["v(xdut.run)"], half, rising=True)
@@ -171,3 +176,12 @@ def sampled(table, vdd, cycles):
     x2 = sample_at(time, table["v(xdut.x2p)"] - table["v(xdut.x2n)"], edges)
     codes = codes_at(time, [table["v(dout2)"], table["v(dout1)"], table["v(dout0)"]], falls, half)
     return edges, x1, x2, codes
+
+
+def integrator_inputs(table, edges, vdd):
+    """Differential input at the first Phi2 top-plate opening after each sampling edge."""
+    openings = crossings(table["time"], table["v(xdut.ph2e)"], vdd / 2, rising=False)
+    following = np.searchsorted(openings, edges)
+    if following.size == 0 or following[-1] >= openings.size:
+        raise SimulationOutputError("the run ends before integrator 1 samples the last cycle's input")
+    return sample_at(table["time"], table["v(inp)"] - table["v(inn)"], openings[following])
