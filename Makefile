@@ -5,7 +5,7 @@ export TMPDIR ?= /tmp
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup build modulator modulator-debug crossings pytest signoff test clean
+.PHONY: setup build modulator modulator-debug crossings model-runs pytest signoff test clean
 
 setup:
 	bash scripts/setup.sh
@@ -30,6 +30,16 @@ modulator-debug: setup build
 # each block's shortest bench at the crossings of the specification's ranges
 crossings: setup build
 	bash benches/crossings/run.sh
+
+# the model's runs outside sign-off, from the model bench's parameters at each corner
+MODEL_CORNERS := tt ss_cold ff_hot
+model-runs: setup build
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim signoff/adder_modulator.toml model --corner $$corner --out build/model/$$corner || exit 1; \
+	done
+	$(PYTHON) benches/model_runs.py $(foreach corner,$(MODEL_CORNERS),$(corner)=build/model/$(corner)/spec/model/$(corner)/parameters.json) \
+	  --table doc/model_runs.md --data build/model/curves.npz
+	$(PYTHON) benches/plot_datasheet.py build/model/curves.npz $(MODEL_CORNERS)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

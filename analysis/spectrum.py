@@ -60,3 +60,28 @@ def sinad_of_levels(levels, tone_hz, clock_hz, factor=8, dropped=3):
     if noise == 0.0:
         return float("inf")
     return 10 * np.log10((amplitude**2 / 2) / noise)
+
+
+def sndr_hann_db(levels, tone_bin, band_bins=(3, 512), tone_width=3):
+    """SNDR of a long record by Hann-windowed FFT: tone bins +-tone_width over the other bins of the band.
+
+    band_bins are the first and last bins counted, both included, and the tone bin must lie well
+    inside them.
+    """
+    levels = np.asarray(levels, dtype=float)
+    first, last = band_bins
+    if levels.ndim != 1 or levels.size < 2 * last + 2:
+        raise ValueError(f"a record of {levels.size} samples is too short for bins up to {last}")
+    if not np.all(np.isfinite(levels)):
+        raise ValueError("the record holds a value that is not finite")
+    if not first + tone_width <= tone_bin <= last - tone_width:
+        raise ValueError(f"tone bin {tone_bin} is not inside bins {first} to {last}")
+    # periodic Hann, so a tone on its bin leaks nothing beyond its neighbours
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(levels.size) / levels.size)
+    power = np.abs(np.fft.rfft((levels - np.mean(levels)) * window)) ** 2
+    tone = slice(tone_bin - tone_width, tone_bin + tone_width + 1)
+    signal = float(np.sum(power[tone]))
+    noise = float(np.sum(power[first:last + 1]) - signal)
+    if noise <= 0.0:
+        return float("inf")
+    return 10 * np.log10(signal / noise)
