@@ -54,6 +54,7 @@ LVTN_ENCLOSES_DIFF = 0.18
 NPC_ENCLOSES_LICON = 0.1
 POLY_ENCLOSES_LICON = 0.08
 LI_ENCLOSES_LICON = 0.08
+POLY_LICON_TO_PDIFF = 0.235
 
 # routing levels beside a device row, centre to centre
 LEVEL_FIRST = 0.3
@@ -217,6 +218,9 @@ def finger_row(cell, model, x, y, w, l, strips, gates, sides, levels=None, well=
     def level_y(key):
         side = side_of(key)
         offset = LEVEL_FIRST + order[side].index(key) * LEVEL_PITCH
+        if kind == "p" and key[0] == "gate" and order[side].index(key) == 0:
+            # a poly contact keeps 0.235 um from p diffusion (licon.9 with psdm.5a)
+            offset = max(offset, LICON / 2 + POLY_LICON_TO_PDIFF)
         return y + w + offset if side == "top" else y - offset
 
     row = Row(diffusion=diffusion, gates=[])
@@ -231,10 +235,9 @@ def finger_row(cell, model, x, y, w, l, strips, gates, sides, levels=None, well=
             centre = right - LICON_TO_GATE - LICON / 2 if len(gates) else centre
         elif index == len(strips) - 1:
             centre = left + LICON_TO_GATE + LICON / 2
-        column = db.DBox(centre - LICON / 2, y, centre + LICON / 2, y + w)
-        if not cut_array(cell, "licon", column, 0) or w < LICON + 2 * DIFF_ENCLOSES_LICON:
+        if w < LICON + 2 * DIFF_ENCLOSES_LICON:
             raise ValueError(f"the strips of a {w} um finger can't be contacted")
-        licons = column.enlarged(0, -DIFF_ENCLOSES_LICON)
+        licons = db.DBox(centre - LICON / 2, y, centre + LICON / 2, y + w).enlarged(0, -DIFF_ENCLOSES_LICON)
         count = int((licons.height() + LICON_SPACE) // (LICON + LICON_SPACE))
         height = count * LICON + (count - 1) * LICON_SPACE
         bottom = y + (w - height) / 2

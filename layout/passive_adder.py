@@ -59,9 +59,8 @@ def switches(kind, side):
     """Switch banks under one unit, nfets then pfets; the X1 pair's switches are halved over its two units.
 
     Short nfet gates of different nets never share a diffusion, because their poly pads would sit
-    closer than the poly spacing. The pfets use fingers of 2 um and less, because finger_row draws two
-    licon columns that overlap on a 3 um finger. Every pfet bank starts with a plate strip, so that the
-    plate's strap can leave from its last strip, clear of the gate straps on the same side.
+    closer than the poly spacing. The pfets use fingers of 2 um and less. Every pfet bank starts with a
+    plate strip, so that the plate's strap can leave from its last strip, clear of the gate straps on the same side.
     """
     up, down = ("VREFPQ", "VREFNQ") if side == "P" else ("VREFNQ", "VREFPQ")
     if kind == "reset":
