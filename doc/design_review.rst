@@ -39,8 +39,10 @@ added D1 to D3. A finding whose test is not built yet says which part will close
        kick of its clock edge stays small where the reference switches' resistances differ
        (see D1).
      - ``conversion`` bench's transfer check at 1 mV either side of every threshold, with X1
-       and X2 at 25% FS, at every corner; modulator bench swing; the model over 400 tone
-       phases comes with the model.
+       and X2 at 25% FS, at every corner; modulator bench swing. The model over 400 tone
+       phases with a fresh 0.25 mV threshold error at every decision (``make model-runs``)
+       peaks at 25.2% at tt and ff_hot and 25.0% at ss_cold, with a median of 23.6 to 23.7%,
+       and passes 25% in 3, 0 and 5 of the 400 phases, so the row keeps almost no margin.
    * - R4
      - A reset released in Phi2 integrates an undecided code, and X1 reaches 87.5%.
      - serious
@@ -57,15 +59,18 @@ added D1 to D3. A finding whose test is not built yet says which part will close
      - Two closed loops drift apart by chance, so the agreement rows can fail an exact model.
      - serious
      - The agreement figures replay the model's integrators with the run's input and codes.
-     - Comes with the model.
+     - ``agreement_int1`` and ``agreement_int2`` rows of the modulator bench; the model
+       against a copy perturbed within its parameters' tolerance (``make model-runs``)
+       agrees within 0.06% on X1 and 0.48% on X2 at every corner.
    * - R7
      - A full-scale input overloads the loop, which does not recover without clipping.
      - serious
      - Maximum stable amplitude published (about -1.5 dBFS); the model clips at the OTA's
        measured swing; recovery is shown.
      - ``overload`` bench at ss_cold: 8 cycles at 0 dBFS, then -6 dBFS, with the cycles until
-       X1 and the codes are back (``recovery`` row, at most 16). The model's burst comes with
-       the model.
+       X1 and the codes are back (``overload_recovery`` row, at most 16). The model
+       (``make model-runs``) recovers from the same burst in 9 to 13 cycles and holds up to
+       -1.5 dBFS at every corner, which the datasheet publishes.
    * - R8
      - The PMOS input pair at VCMI had 0.04 to 0.14 V across its tail at ss_cold, and shorting
        Cf in reset cut it off.
@@ -78,8 +83,9 @@ added D1 to D3. A finding whose test is not built yet says which part will close
      - One command bench per corner; power from a short bench at tt; start-up on the
        integrators and clock phases only. The drawn cells' configurations run beside the
        models configuration, and ``make modulator-debug`` runs a shorter record at one corner.
-     - CPU time of the modulator bench at each corner, printed as ``cpu_s``; over its 20-minute
-       budget, so it stays on the pending list.
+     - CPU time of the modulator bench at each corner, printed as ``cpu_s``: 4366.6 s at tt,
+       4855.8 s at ss_cold and 3963.4 s at ff_hot in the CI run of commit b347b1d, over its
+       20-minute budget, so it stays on the pending list.
    * - R10
      - The power figure missed the controller.
      - minor
@@ -94,7 +100,10 @@ added D1 to D3. A finding whose test is not built yet says which part will close
      - OTA noise was under-budgeted by its referral factor and its folded wideband part.
      - minor
      - Cs1 raised to 2 pF; the model takes both parts from ``.noise``.
-     - Comes with the model.
+     - The model bench's ``.noise`` run of OTA1 at each corner. It finds 21.5 to 22.2 uV in
+       the band at the OTA's input, about 45 uV referred, over the 18 uV budget; the
+       ``sndr`` row still holds, with its least margin at ff_hot (see the note on OTA1's
+       noise).
    * - R13
      - DOUT timing contradicted itself.
      - minor
@@ -117,7 +126,7 @@ added D1 to D3. A finding whose test is not built yet says which part will close
        integrator 2 row.
      - serious
      - The replay reloads both model states from the run's sampled X1 and X2 every 8 cycles.
-     - Comes with the model, as a rule of its replay.
+     - The modulator bench's replay; a unit test checks the reload.
    * - D1
      - The SAR clock raced its DAC: at ss, 1.62 V, 85 C the second decision fired 1.2 ns after
        READY fell, before the reference switches moved, and returned only codes 1 and 6 for
@@ -128,7 +137,8 @@ added D1 to D3. A finding whose test is not built yet says which part will close
        drivers with a settle delay that starts when the switch gates move, and a weak
        comparator tail.
      - ``conversion`` bench with X1 and X2 at 25% FS and its common offset measured, at every
-       corner and at the crossings; modulator bench at ss_cold.
+       corner and at the crossings: no wrong code. Modulator bench at ss_cold, quantizer core
+       extracted: 51.54 dB with swings of 23.69% and 12.91% FS (CI run of commit b347b1d).
    * - D2
      - A loop break with a series voltage source alone overstated the margin in Phi2, where
        the summing node sees only Cf1 and the gate.
@@ -139,5 +149,5 @@ added D1 to D3. A finding whose test is not built yet says which part will close
      - The 256-cycle run costs about 40 minutes of CPU at each corner.
      - minor
      - See R9.
-     - CPU time printed by the modulator bench.
+     - CPU time printed by the modulator bench, now 66 to 81 minutes a corner (see R9).
 

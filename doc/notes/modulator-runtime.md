@@ -41,9 +41,11 @@ own error (see the note on the comparator's decision-dependent threshold).
 Still open: the 266-cycle run (reset and 256 cycles) took 2202.5 s of CPU at tt in CI
 (2402.7 s at ss_cold, 2114.5 s at ff_hot; signoff run of commit a86c251, schematic) and
 2144.7 s at tt in the next CI run (commit f90e3a0), over the 20-minute budget
-of design review R9; it stays on the pending list with its measured time, and the bench's
-minutes is 90. Fewer kit cells in the switch drivers and the controller's buffers are the
-next step.
+of design review R9; it stays on the pending list with its measured time. Fewer kit cells in
+the switch drivers and the controller's buffers are the next step. Since then the SAR clock's
+waits (below) and reltol 3e-4 (see the note on the solver and the SAR clock's hold latch) have
+raised it to 4366.6 s at tt, 4855.8 s at ss_cold and 3963.4 s at ff_hot (CI run of commit
+b347b1d), and the bench's minutes is 150.
 
 ## The SAR clock's waits cost time
 

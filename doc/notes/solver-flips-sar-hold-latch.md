@@ -28,3 +28,10 @@ and three READY pulses in every conversion at reltol 3e-4 (192 s of CPU) and at 
 s), where reltol 1e-3 gave 4, 5, 6 and 33 clocks in four of its seven conversions. The
 spurious clocks also cost time: the 7-cycle run at reltol 3e-4 took 11 s of CPU a simulated
 clock period (reset cycles included), against about 19 s for the 64-cycle run at reltol 1e-3.
+
+## Result
+
+The CI run of commit b347b1d, at reltol 3e-4 with the quantizer core extracted, gave SINAD of
+53.17, 51.54 and 50.08 dB and swings of 24.90, 23.69 and 23.65 % FS for X1 and 13.30, 12.91
+and 13.45 % FS for X2 at tt, ss_cold and ff_hot, each 256-cycle run taking 3963.4 to 4855.8 s
+of CPU.
