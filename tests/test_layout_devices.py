@@ -11,14 +11,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
 import devices as dev  # noqa: E402
 
 
-LAYOUTS = []
-
-
-def _cell():
+@pytest.fixture
+def cell():
+    """An empty cell; the fixture holds its layout, since a cell lives only as long as its layout."""
     layout = db.Layout()
     layout.dbu = 0.001
-    LAYOUTS.append(layout)  # a cell lives only as long as its layout
-    return layout.create_cell("t")
+    yield layout.create_cell("t")
 
 
 def _boxes(cell, name):
@@ -27,8 +25,7 @@ def _boxes(cell, name):
 
 
 @pytest.mark.parametrize("w", [0.42, 1.0, 1.2, 2.0, 3.0, 5.0])
-def test_strip_contacts_are_one_column_inside_the_diffusion(w):
-    cell = _cell()
+def test_strip_contacts_are_one_column_inside_the_diffusion(cell, w):
     row = dev.finger_row(cell, "pfet_01v8", 0, 0, w, 0.15, ["S", "D"], ["G"], {"S": "bottom", "D": "top", "G": "top"})
     strips = [b for b in _boxes(cell, "licon") if b.bottom < w and b.top > 0]
     count = int((w - 2 * dev.DIFF_ENCLOSES_LICON + dev.LICON_SPACE + 1e-9) // (dev.LICON + dev.LICON_SPACE))
@@ -42,8 +39,7 @@ def test_strip_contacts_are_one_column_inside_the_diffusion(w):
 
 
 @pytest.mark.parametrize("model,least", [("pfet_01v8", 0.235), ("nfet_01v8", 0.19)])
-def test_gate_contact_alone_on_a_side_keeps_clear_of_the_diffusion(model, least):
-    cell = _cell()
+def test_gate_contact_alone_on_a_side_keeps_clear_of_the_diffusion(cell, model, least):
     w = 1.0
     row = dev.finger_row(cell, model, 0, 0, w, 0.15, ["S", "D"], ["G"], {"S": "bottom", "D": "bottom", "G": "top"})
     gate_contacts = [b for b in _boxes(cell, "licon") if b.bottom > w]

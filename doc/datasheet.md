@@ -180,8 +180,8 @@ parameters. Its table, `doc/model_runs.md`, is generated.
 
 The passive adder and the comparator are drawn by one klayout.db script
 (`layout/quantizer_core.py`) in common centroid with dummies. Both pass KLayout's and
-Magic's DRC and LVS through signoff, and every bench that uses them simulates their
-extracted netlists.
+Magic's DRC and LVS through signoff, and every sign-off bench that uses them
+simulates their extracted netlists.
 
 ![Passive adder layout](plots/passive_adder_layout.png)
 ![Comparator layout](plots/comparator_layout.png)
