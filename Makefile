@@ -20,11 +20,12 @@ modulator: setup build
 	signoff sim signoff/adder_modulator.toml modulator --corner tt --out build/signoff/modulator_tt
 	$(PYTHON) benches/plot_modulator.py build/signoff/modulator_tt/spec/modulator/tt/samples.npz doc/plots/modulator_tt.png
 
-# shorter run of the whole modulator at one corner, for debugging (at least 64 cycles)
+# shorter run of the whole modulator at one corner, for debugging (SINAD needs 64 cycles)
 CORNER ?= ss_cold
 CYCLES ?= 64
+RELTOL ?= 3e-4
 modulator-debug: setup build
-	MODULATOR_CYCLES=$(CYCLES) signoff sim signoff/adder_modulator.toml modulator --corner $(CORNER) \
+	MODULATOR_CYCLES=$(CYCLES) MODULATOR_RELTOL=$(RELTOL) MODULATOR_SAVE="$(SAVE)" signoff sim signoff/adder_modulator.toml modulator --corner $(CORNER) \
 	  --out build/signoff/modulator_$(CORNER)_$(CYCLES)
 
 # each block's shortest bench at the crossings of the specification's ranges
@@ -44,10 +45,12 @@ model-runs: setup build
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The models configuration holds the three 256-cycle runs, the longest path, so the drawn cells'
-# configurations run beside it on the cores that it leaves free. Each log is printed whole at the end.
+# The whole-modulator configuration holds the three 256-cycle runs, the longest path, so it may
+# use every core; the drawn cells' configurations run beside it on one core each. On two cores
+# nproc - 2 left it one core, and its runs then queued end to end. Each log is printed whole at
+# the end, then each long bench's CPU time and comparator clocks.
 CORES := $(shell nproc)
-MODELS_CORES := $(shell n=$$(( $(CORES) - 2 )); [ $$n -lt 1 ] && n=1; echo $$n)
+LONG_BENCHES := modulator power overload conversion
 
 signoff: build
 	@echo "== signoff/pending"; cat signoff/pending
@@ -55,14 +58,18 @@ signoff: build
 	@status=0; pids=""; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  if [ $$name = adder_modulator ]; then cores=$(MODELS_CORES); else cores=1; fi; \
+	  if [ $$name = adder_modulator ]; then cores=$(CORES); else cores=1; fi; \
 	  signoff run -j $$cores $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; done; \
+	echo "== CPU time and comparator clocks of the long benches"; \
+	for bench in $(LONG_BENCHES); do \
+	  grep -H "^cpu_s\|^comparator_clocks" build/signoff/adder_modulator/spec/$$bench/*/command.log || echo "$$bench: no cpu_s line"; \
+	done; \
 	exit $$status
 
-test: setup build pytest signoff
+test: setup build antenna pytest signoff
 
 clean:
 	rm -rf build

@@ -39,6 +39,18 @@ def conversions(table, vdd, count, period, skip=2):
     return records
 
 
+def clocks_per_conversion(time, clock, edges, period, level):
+    """Comparator clocks counted from each sampling edge to the next one (a period after the last)."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size == 0:
+        raise SimulationOutputError("no sampling edge to count comparator clocks from")
+    if edges[-1] + period > time[-1]:
+        raise SimulationOutputError("the run ends inside the last conversion's period")
+    rises = crossings(time, clock, level, rising=True)
+    ends = np.append(edges[1:], edges[-1] + period)
+    return np.array([np.count_nonzero((rises > start) & (rises < end)) for start, end in zip(edges, ends)])
+
+
 def top_gain(inputs, tops):
     """Least-squares slope of the sampled top-plate voltage against the input Y."""
     inputs = np.asarray(inputs, dtype=float)

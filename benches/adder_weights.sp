@@ -71,4 +71,11 @@ xdut vdda 0 vddd 0 up un x1p x1n x2p x2n vcm vrefpq vrefnq
 .meas tran x1_signed_error_pct param={100*((vx1-vzero)/(2*(vu-vzero))-1)}
 .meas tran x2_signed_error_pct param={100*((vx2-vzero)/(vu-vzero)-1)}
 .meas tran top_gain param={(vu-vzero)/(-2*step)}
+
+* each side's weights from its own top-plate steps, and the offset left at zero input
+.meas tran x1_weight_p param={(px1-pzero)/(pu-pzero)}
+.meas tran x1_weight_n param={(nx1-nzero)/(nu-nzero)}
+.meas tran x2_weight_p param={(px2-pzero)/(pu-pzero)}
+.meas tran x2_weight_n param={(nx2-nzero)/(nu-nzero)}
+.meas tran top_difference_mv param={1000*abs(vzero)}
 .end

@@ -4,7 +4,8 @@ import resource
 
 from testbench import KIT_CELLS, PERIOD, ROOT, controller, environment, run_and_write, simulate
 
-from analysis.quantizer import STEP, THRESHOLDS, bisect_threshold, conversions, top_gain, wrong_codes
+from analysis.quantizer import (STEP, THRESHOLDS, bisect_threshold, clocks_per_conversion, conversions, top_gain,
+                                wrong_codes)
 from analysis.waveforms import read_table
 
 DELAY = 100e-9
@@ -117,10 +118,15 @@ cdout0 dout0 0 5f
 
 
 def convert(settings, runs, name):
-    """Simulates the conversions and returns their records."""
+    """Simulates the conversions and returns their records, each with its count of comparator clocks."""
     folder = simulate(settings, deck(settings, runs, f"{name}.txt"), name)
     table = read_table(folder / f"{name}.txt", SAVED)
-    return conversions(table, float(settings["vdd"]), len(runs), PERIOD)
+    vdd = float(settings["vdd"])
+    records = conversions(table, vdd, len(runs), PERIOD)
+    clocks = clocks_per_conversion(table["time"], table["v(cmpclk)"], [r["edge"] for r in records], PERIOD, vdd / 2)
+    for record, count in zip(records, clocks):
+        record["clocks"] = int(count)
+    return records
 
 
 def main():
@@ -144,7 +150,10 @@ def main():
               f"code {record['code']} time {1e9 * record['time']:.1f} ns")
     for y, record in trials:
         print(f"offset search: y {y:+.6f} top {1e3 * record['top']:+.3f} mV code {record['code']}")
+    clocks = [record["clocks"] for record in records] + [record["clocks"] for _, record in trials]
     print(f"time_ns = {1e9 * max(record['time'] for record in records):.2f}")
+    print(f"comparator_clocks_fewest = {min(clocks)}")
+    print(f"comparator_clocks_most = {max(clocks)}")
     print(f"offset_mv = {1e3 * offset:.3f}")
     print(f"top_gain = {4 * gain:.5f}")
     print(f"wrong_codes = {wrong_codes([r['top'] for r in records], [r['code'] for r in records], gain, offset, GUARD)}")

@@ -12,13 +12,15 @@ from testbench import (FULL_SCALE, PERIOD, ROOT, SAVED, TONE_HZ, deck, environme
 sys.path.insert(0, str(ROOT))
 import blocks  # noqa: E402
 
+from analysis.quantizer import clocks_per_conversion  # noqa: E402
 from analysis.spectrum import sinad_db  # noqa: E402
 from analysis.waveforms import SimulationOutputError, swing_pct  # noqa: E402
 from model.adder_modulator import Parameters, replay, rms_error_pct  # noqa: E402
 
 # 256 cycles in sign-off; a shorter run for debugging a corner (make modulator-debug) sets it lower
 CYCLES = int(os.environ.get("MODULATOR_CYCLES", "256"))
-SAVED_HERE = [*SAVED, "v(xdut.ph2e)", "v(inp)", "v(inn)"]
+# MODULATOR_SAVE adds vectors to a debugging run's table (make modulator-debug SAVE="v(xdut.ready) ...")
+SAVED_HERE = [*SAVED, "v(xdut.ph2e)", "v(inp)", "v(inn)", "v(xdut.cmpclk)", *os.environ.get("MODULATOR_SAVE", "").split()]
 
 
 def replay_parameters(settings):
@@ -48,11 +50,17 @@ def main():
         inputs = integrator_inputs(table, edges, vdd)
     except SimulationOutputError as error:
         raise SystemExit(f"modulator: {error}") from None
-    np.savez(folder / "samples.npz", edges=edges, x1=x1, x2=x2, codes=codes, inputs=inputs)
+    clocks = clocks_per_conversion(table["time"], table["v(xdut.cmpclk)"], edges, PERIOD, vdd / 2)
+    np.savez(folder / "samples.npz", edges=edges, x1=x1, x2=x2, codes=codes, inputs=inputs, clocks=clocks)
 
-    print(f"sinad_db = {sinad_db(readings[:CYCLES], TONE_HZ, 1 / PERIOD):.3f}")
+    if CYCLES >= 64:
+        print(f"sinad_db = {sinad_db(readings[:CYCLES], TONE_HZ, 1 / PERIOD):.3f}")
+    else:
+        print(f"modulator: no SINAD from {CYCLES} cycles, fewer than 64", file=sys.stderr)
     print(f"swing1_pct = {swing_pct(x1, FULL_SCALE):.3f}")
     print(f"swing2_pct = {swing_pct(x2, FULL_SCALE):.3f}")
+    print(f"comparator_clocks_fewest = {clocks.min()}")
+    print(f"comparator_clocks_most = {clocks.max()}")
 
     model1, model2, replayed = replay(inputs, codes, x1, x2, replay_parameters(settings))
     np.savez(folder / "replay.npz", x1=model1, x2=model2, replayed=replayed)

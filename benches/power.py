@@ -1,5 +1,7 @@
 """Mean power of the whole modulator at transistor level, controller included as kit cells."""
 
+import resource
+
 import numpy as np
 
 from testbench import PERIOD, ROOT, START, deck, environment, read_table, simulate
@@ -41,6 +43,7 @@ def main():
         print(f"{name}_uw = {1e6 * watts:.3f}")
         total += watts
     print(f"total_uw = {1e6 * total:.3f}")
+    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
 
 
 if __name__ == "__main__":

@@ -33,7 +33,9 @@ START = 10.5 * PERIOD
 # every conversion, at 192 s and 224 s of CPU. A 20 ns step decided the first conversion wrongly
 # (code 6 for a zero input), so the step stays at 5 ns.
 TMAX = 5e-9
-OPTIONS = "klu method=gear reltol=3e-4 abstol=1e-10 vntol=1e-5 chgtol=1e-15"
+# MODULATOR_RELTOL sets another tolerance for a debugging run (make modulator-debug RELTOL=...)
+RELTOL = os.environ.get("MODULATOR_RELTOL", "3e-4")
+OPTIONS = f"klu method=gear reltol={RELTOL} abstol=1e-10 vntol=1e-5 chgtol=1e-15"
 
 PARENTS = ["cells/integrator1.spice", "cells/integrator2.spice", "cells/quantizer.spice", "cells/adder_modulator.spice"]
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")

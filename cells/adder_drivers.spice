@@ -5,56 +5,151 @@
 
 * A reference switch closes only after the VCM switch has opened and while PH1 is low,
 * and tracking waits for both reference switches, so no two inputs ever share a plate.
+* Gates are transistors with the logic library's sizes (nfet 0.65 um, hvt pfet 1 um a unit,
+* 0.42 um inside a stack of three), junction areas ad = as = 0.29 w, pd = ps = 2 (w + 0.29).
 
-* X1 pair
-xmmid PH2B MUP MDN VSSD VSSD VDDD VDDD MIDM sky130_fd_sc_hd__nor3_1
-xmmidb MIDM VSSD VSSD VDDD VDDD MIDMB sky130_fd_sc_hd__inv_1
-xmup MUP MIDMB PH1B VSSD VSSD VDDD VDDD UPM sky130_fd_sc_hd__and3_1
-xmupb UPM VSSD VSSD VDDD VDDD UPMB sky130_fd_sc_hd__inv_1
-xmdown MDN MIDMB PH1B VSSD VSSD VDDD VDDD DOWNM sky130_fd_sc_hd__and3_1
-xmdownb DOWNM VSSD VSSD VDDD VDDD DOWNMB sky130_fd_sc_hd__inv_1
-xmtrack PH1B UPM DOWNM VSSD VSSD VDDD VDDD TRACKM sky130_fd_sc_hd__nor3_1
-xmtrackb TRACKM VSSD VSSD VDDD VDDD TRACKMB sky130_fd_sc_hd__inv_1
+* X1 pair, VCM switch: MIDM = NOR(PH2B, MUP, MDN)
+xmmida MIDM PH2B VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xmmidb MIDM MUP VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xmmidc MIDM MDN VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xmmidd mmid_1 PH2B VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmmide mmid_2 MUP mmid_1 VDDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmmidf MIDM MDN mmid_2 VDDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmmidbn MIDMB MIDM VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xmmidbp MIDMB MIDM VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* U unit
-xlmid PH2B LUP LDN VSSD VSSD VDDD VDDD MIDL sky130_fd_sc_hd__nor3_1
-xlmidb MIDL VSSD VSSD VDDD VDDD MIDLB sky130_fd_sc_hd__inv_1
-xlup LUP MIDLB PH1B VSSD VSSD VDDD VDDD UPL sky130_fd_sc_hd__and3_1
-xlupb UPL VSSD VSSD VDDD VDDD UPLB sky130_fd_sc_hd__inv_1
-xldown LDN MIDLB PH1B VSSD VSSD VDDD VDDD DOWNL sky130_fd_sc_hd__and3_1
-xldownb DOWNL VSSD VSSD VDDD VDDD DOWNLB sky130_fd_sc_hd__inv_1
-xltrack PH1B UPL DOWNL VSSD VSSD VDDD VDDD TRACKL sky130_fd_sc_hd__nor3_1
-xltrackb TRACKL VSSD VSSD VDDD VDDD TRACKLB sky130_fd_sc_hd__inv_1
+* X1 pair, up switch: UPMB = NAND(MUP, MIDMB, PH1B)
+xmupa UPMB MUP mup_1 VSSD sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xmupb mup_1 MIDMB mup_2 VSSD sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xmupc mup_2 PH1B VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xmupd UPMB MUP VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmupe UPMB MIDMB VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmupf UPMB PH1B VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmupbn UPM UPMB VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xmupbp UPM UPMB VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* X1 pair, down switch: DOWNMB = NAND(MDN, MIDMB, PH1B)
+xmdna DOWNMB MDN mdn_1 VSSD sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xmdnb mdn_1 MIDMB mdn_2 VSSD sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xmdnc mdn_2 PH1B VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xmdnd DOWNMB MDN VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmdne DOWNMB MIDMB VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmdnf DOWNMB PH1B VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmdnbn DOWNM DOWNMB VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xmdnbp DOWNM DOWNMB VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* X1 pair, track switch: TRACKM = NOR(PH1B, UPM, DOWNM)
+xmtra TRACKM PH1B VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xmtrb TRACKM UPM VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xmtrc TRACKM DOWNM VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xmtrd mtr_1 PH1B VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtre mtr_2 UPM mtr_1 VDDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtrf TRACKM DOWNM mtr_2 VDDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtrbn TRACKMB TRACKM VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xmtrbp TRACKMB TRACKM VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* U unit, VCM switch: MIDL = NOR(PH2B, LUP, LDN)
+xlmida MIDL PH2B VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xlmidb MIDL LUP VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xlmidc MIDL LDN VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xlmidd lmid_1 PH2B VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlmide lmid_2 LUP lmid_1 VDDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlmidf MIDL LDN lmid_2 VDDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlmidbn MIDLB MIDL VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xlmidbp MIDLB MIDL VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* U unit, up switch: UPLB = NAND(LUP, MIDLB, PH1B)
+xlupa UPLB LUP lup_1 VSSD sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xlupb lup_1 MIDLB lup_2 VSSD sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xlupc lup_2 PH1B VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xlupd UPLB LUP VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlupe UPLB MIDLB VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlupf UPLB PH1B VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlupbn UPL UPLB VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xlupbp UPL UPLB VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* U unit, down switch: DOWNLB = NAND(LDN, MIDLB, PH1B)
+xldna DOWNLB LDN ldn_1 VSSD sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xldnb ldn_1 MIDLB ldn_2 VSSD sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xldnc ldn_2 PH1B VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xldnd DOWNLB LDN VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xldne DOWNLB MIDLB VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xldnf DOWNLB PH1B VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xldnbn DOWNL DOWNLB VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xldnbp DOWNL DOWNLB VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* U unit, track switch: TRACKL = NOR(PH1B, UPL, DOWNL)
+xltra TRACKL PH1B VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xltrb TRACKL UPL VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xltrc TRACKL DOWNL VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xltrd ltr_1 PH1B VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xltre ltr_2 UPL ltr_1 VDDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xltrf TRACKL DOWNL ltr_2 VDDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xltrbn TRACKLB TRACKL VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xltrbp TRACKLB TRACKL VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * DAC settled flag
-* Each group's flag rises once the pfet gates that its switches were asked for have fallen
-* and a settle delay has passed. The delay is a kit buffer into a MIM load, so it slows with
-* the switches at the slow corners, and it runs once a conversion: it is cleared in Phi1.
-* With the 16 um load, READY's fall to the next comparator clock takes 11.3 to 11.8 ns at
-* ss, 1.62 V, 85 C, where the top plates settle to 0.25 mV about 4 ns after the pfet gates
-* fall. The next gate's input takes the slow ramp, and one stage costs the long runs far
-* less than a chain of sharp ones.
-xsettrig MIDMB MIDLB VSSD VSSD VDDD VDDD at_vcm sky130_fd_sc_hd__nor2_1
-xmsettrig UPMB DOWNMB VSSD VSSD VDDD VDDD at_refm sky130_fd_sc_hd__nand2_1
-xlsettrig UPLB DOWNLB VSSD VSSD VDDD VDDD at_refl sky130_fd_sc_hd__nand2_1
+* Each group's flag rises once the switch gates that it was asked for have turned and a
+* settle delay has passed. The delay is one x1-buffer output stage into a 16 um MIM unit, so
+* it slows with the switches at the slow corners; the gate that feeds it takes the switch
+* gates of the sense that turns last.
 
-* bottom plates at VCM
-xvcm at_vcm VSSD VSSD VDDD VDDD vcm_ok sky130_fd_sc_hd__buf_1
-xvcmc vcm_ok VSSD sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* plates at VCM: vcm_ok = AND(MIDM, MIDL)
+xvcma vcm_busy MIDM vcm_1 VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xvcmb vcm_1 MIDL VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xvcmc vcm_busy MIDM VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xvcmd vcm_busy MIDL VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xvcmn vcm_ok vcm_busy VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 ad=0.151 as=0.151 pd=1.62 ps=1.62 $ x1 buffer's output stage, sets the settle delay
+xvcmp vcm_ok vcm_busy VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15 ad=0.229 as=0.229 pd=2.16 ps=2.16 $ as xvcmn
+xvcmk vcm_ok VSSD sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
-* X1 pair on its reference
-xrefm at_refm VSSD VSSD VDDD VDDD refm_ok sky130_fd_sc_hd__buf_1
-xrefmc refm_ok VSSD sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* X1 pair on its reference: refm_ok = OR(UPM, DOWNM)
+xrefma refm_busy UPM VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrefmb refm_busy DOWNM VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrefmc refm_1 UPM VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrefmd refm_busy DOWNM refm_1 VDDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrefmn refm_ok refm_busy VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 ad=0.151 as=0.151 pd=1.62 ps=1.62 $ as xvcmn
+xrefmp refm_ok refm_busy VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15 ad=0.229 as=0.229 pd=2.16 ps=2.16 $ as xvcmn
+xrefmk refm_ok VSSD sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
-* U unit on its reference
-xrefl at_refl VSSD VSSD VDDD VDDD refl_ok sky130_fd_sc_hd__buf_1
-xreflc refl_ok VSSD sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* U unit on its reference: refl_ok = OR(UPL, DOWNL)
+xrefla refl_busy UPL VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xreflb refl_busy DOWNL VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xreflc refl_1 UPL VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrefld refl_busy DOWNL refl_1 VDDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrefln refl_ok refl_busy VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 ad=0.151 as=0.151 pd=1.62 ps=1.62 $ as xvcmn
+xreflp refl_ok refl_busy VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15 ad=0.229 as=0.229 pd=2.16 ps=2.16 $ as xvcmn
+xreflk refl_ok VSSD sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * flag of the step the controller is on
 * Before the first decision the plates must be at VCM; after it the X1 pair must be on its
-* reference, and after the second the U unit too.
-xmreq MUP MDN VSSD VSSD VDDD VDDD m_asked sky130_fd_sc_hd__or2_1
-xlreqn LUP LDN VSSD VSSD VDDD VDDD l_not_asked sky130_fd_sc_hd__nor2_1
-xafter l_not_asked refl_ok refm_ok VSSD VSSD VDDD VDDD refs_ok sky130_fd_sc_hd__o21a_1
-xsettled vcm_ok refs_ok m_asked VSSD VSSD VDDD VDDD SETTLED sky130_fd_sc_hd__mux2_1
+* reference, and after the second the U unit too:
+* SETTLED = (m_idle AND vcm_ok) OR (NOT m_idle AND refm_ok AND (l_idle OR refl_ok)),
+* with m_idle = NOR(MUP, MDN) and l_idle = NOR(LUP, LDN).
+xmida m_idle MUP VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmidb m_idle MDN VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmidc m_idle_1 MUP VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmidd m_idle MDN m_idle_1 VDDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmidn m_asked m_idle VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmidp m_asked m_idle VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlida l_idle LUP VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlidb l_idle LDN VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlidc l_idle_1 LUP VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlidd l_idle LDN l_idle_1 VDDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* settled_n, complex gate: pull-down (m_idle vcm_ok) | (m_asked refm_ok (l_idle | refl_ok))
+xsta settled_n m_idle st_1 VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xstb st_1 vcm_ok VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xstc settled_n m_asked st_2 VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xstd st_2 refm_ok st_3 VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xste st_3 l_idle VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xstf st_3 refl_ok VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xstg st_4 m_idle VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsth st_4 vcm_ok VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsti settled_n m_asked st_4 VDDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xstj settled_n refm_ok st_4 VDDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xstk st_5 l_idle st_4 VDDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xstl settled_n refl_ok st_5 VDDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xstn SETTLED settled_n VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xstp SETTLED settled_n VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends

@@ -30,7 +30,8 @@ xtvp topp PH2E VCMI VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xtvn topn PH2E VCMI VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xtvp
 
 * reset, Cf2 held between VCMI and VCM while RUN is low
-xrunn RUN VSSD VSSD VDDD VDDD run_n sky130_fd_sc_hd__inv_1
+xrunnn run_n RUN VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ logic unit inverter
+xrunnp run_n RUN VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrsp S2P run_n VCMI VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, it only holds the node
 xrsn S2N run_n VCMI VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xrsp
 xrop X2P run_n VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, the OTA sees no differential drive in reset

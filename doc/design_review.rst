@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was designed, by reading it and by work
 concrete cases through it in a behavioural loop. Each finding below is a failing case of
 the plan, the fix that the design carries, and the test or run that covers it. A second
 reading of the plan added the cases S1 and S2, and a review of the first whole circuit
-added D1 to D3. A finding whose test is not built yet says which part will close it.
+added D1 to D3. A review of the drawn core added P6 to P10. A finding whose test is not built yet says which part will close it.
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +27,7 @@ added D1 to D3. A finding whose test is not built yet says which part will close
        in SystemVerilog vanished in Icarus.
      - serious
      - Each bit is taken from the comparator's output latch on the falling edge of READY. The
-       SAR clock's holds and waits are kit cells in ``clock_phases`` and ``adder_drivers``.
+       SAR clock's holds and waits are transistor gates in ``clock_phases`` and ``adder_drivers``.
      - Controller bench case with DATA and READY changing in one time step; the ``conversion``
        bench's transfer check (``wrong_codes``).
    * - R3
@@ -150,4 +150,45 @@ added D1 to D3. A finding whose test is not built yet says which part will close
      - minor
      - See R9.
      - CPU time printed by the modulator bench, now 66 to 81 minutes a corner (see R9).
-
+   * - P6
+     - The drawn adder breaks the antenna rule, and signoff's DRC runs no antenna rules: PH1E
+       at ratio 1281, PH1 and PH2 at 455, against 400 on metal3.
+     - serious
+     - An n+ diode on each of PH1E, PH1 and PH2, drawn and in the schematic.
+     - ``make antenna`` in CI (Magic's antenna check of both drawn cells): no violation; a
+       pending row starting with 'tool:' says what signoff leaves out.
+   * - P7
+     - Each weight of the adder was centred only in the average of the two sides, X2P at
+       -3.5 pitches and UP at +2.5.
+     - minor
+     - Each unit as two half units in two rows, the upper row the lower one reversed.
+     - The layout script prints each weight's centroid offset on each side at every build, and
+       a layout test requires 0.
+   * - P8
+     - The N reset column was moved, not mirrored, so PH1EB coupled 0.985 fF to TOPP and
+       0.782 fF to TOPN, and the top plates differed by 0.743 mV at zero input (tt, extracted).
+     - minor
+     - The N reset column mirrors the P one.
+     - ``top_plate_difference`` row of the passive adder (at most 0.2 mV) at every corner:
+       0.021, 0.007 and 0.066 mV at tt, ss_cold and ff_hot (signoff run of the passive adder,
+       extracted).
+   * - P9
+     - CI could not finish on two cores: each 256-cycle run cost 4,000 to 5,200 s of CPU, 534
+       of its 876 MOSFETs sat in kit cells, and at reltol 1e-3 the SAR clock's hold latch was
+       set with READY low.
+     - serious
+     - The drivers, clock phases and DAC logic as transistor gates (122 MOSFETs left in kit
+       cells, those of the controller's output buffers and the testbench's clock buffer); a
+       hold with one stable state; the whole-modulator configuration on every core.
+     - Rows requiring exactly three comparator clocks a conversion in the modulator and
+       conversion benches at every corner; 24-cycle runs at each corner with the same codes at
+       reltol 3e-4 and 1e-3; CPU of each long bench printed at the end of CI. The CPU targets
+       are on the pending list while they are missed.
+   * - P10
+     - The drawn comparator seemed to match worse than its schematic: 3.85 mV sigma extracted
+       (14 samples) against 2.53 mV schematic (12 samples).
+     - open
+     - The schematic has one instance a drawn finger, dummies and junctions included.
+     - 50 samples of each at ss_cold: 3.38 mV extracted (signoff run of the comparator) and
+       2.84 mV schematic; on the same draws (schematic in the extracted order) 3.35 mV
+       against 3.38 mV.

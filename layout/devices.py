@@ -26,6 +26,7 @@ LAYERS = {
     "via3": (70, 44),
     "met4": (71, 20),
     "subcut": (81, 53),
+    "diode": (81, 23),
 }
 
 METALS = ["li1", "met1", "met2", "met3", "met4"]
@@ -148,6 +149,18 @@ def tap(cell, kind, x1, y1, x2, y2, well=True):
         rect(cell, "nwell", *_edges(body.enlarged(NWELL_ENCLOSES_DIFF, NWELL_ENCLOSES_DIFF)))
     if not cut_array(cell, "licon", body, DIFF_ENCLOSES_LICON):
         raise ValueError(f"tap {body} is too small for a contact")
+    strip = rect(cell, "li1", *_edges(body))
+    return via_stack(cell, strip, "li1", "met1")
+
+
+def diode(cell, x1, y1, x2, y2):
+    """An n+ diffusion to substrate diode (sky130_fd_pr__diode_pw2nd_05v5) over a box, contacted up to met1;
+    returns the met1 box. Keep it out of lvtn, or Magic reads the low-threshold diode instead."""
+    body = rect(cell, "diff", x1, y1, x2, y2)
+    rect(cell, "nsdm", *_edges(body.enlarged(IMPLANT_ENCLOSES_DIFF, IMPLANT_ENCLOSES_DIFF)))
+    rect(cell, "diode", *_edges(body))
+    if not cut_array(cell, "licon", body, DIFF_ENCLOSES_LICON):
+        raise ValueError(f"diode {body} is too small for a contact")
     strip = rect(cell, "li1", *_edges(body))
     return via_stack(cell, strip, "li1", "met1")
 

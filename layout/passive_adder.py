@@ -5,16 +5,18 @@ import klayout.db as db
 import devices as dev
 from devices import rect
 
-# unit capacitor (cells/passive_adder.spice)
-UNIT_SIDE = 6.9
+# half-area unit capacitor (cells/passive_adder.spice)
+# Two of these hold the 99.8 fF of a 6.9 um square at typical, edges included.
+UNIT_WIDTH = 6.9
+UNIT_HEIGHT = 3.37
 PITCH_X = 11.4
-PITCH_Y = 9.3
-UNIT_INSET = (PITCH_X - UNIT_SIDE) / 2
+PITCH_Y = 5.76
+UNIT_INSET = (PITCH_X - UNIT_WIDTH) / 2
 METAL3_ENCLOSES_CAPM = 0.14
 TAB = 0.7
 CAPM = (89, 44)
 COLUMNS = 10
-ROWS = 3
+ROWS = 4
 
 # switch sizes in um (cells/passive_adder.spice), nfet and pfet widths of each transmission gate
 NFET, PFET = "nfet_01v8_lvt", "pfet_01v8_lvt"
@@ -26,8 +28,15 @@ U_STEP = (1.0, 6.0)
 X2_SWITCH = (1.0, 2.0)
 RESET = (0.5, 1.0)
 
-# active row, left to right: every X1 pair sits about the centre and each P unit mirrors its N twin
-ARRAY = [("X2", "P"), ("U", "N"), ("X1", "P"), ("X1", "N"), ("X1", "N"), ("X1", "P"), ("U", "P"), ("X2", "N")]
+# Phases on small gates get an n+ diode of this side (um) to VSSA for Magic's antenna check.
+ANTENNA_DIODES = ["PH1E", "PH1", "PH2"]
+DIODE_SIDE = 0.6
+
+# Lower active row, left to right; the upper row is the same list reversed, so every weight of
+# each side is point-symmetric about the array centre. Each column then holds one side only,
+# which lets the lower unit's top plate reach its bus through the upper unit.
+ARRAY = [("U", "P"), ("U", "N"), ("X1", "P"), ("X1", "N"), ("X1", "N"), ("X1", "P"), ("X2", "N"), ("X2", "P")]
+ACTIVE_ROWS = (1, 2)
 BOTTOM = {("X1", "P"): "bmp", ("X1", "N"): "bmn", ("U", "P"): "blp", ("U", "N"): "bln", ("X2", "P"): "bxp", ("X2", "N"): "bxn"}
 TOP = {"P": "TOPP", "N": "TOPN"}
 
@@ -36,13 +45,15 @@ TRACK_PITCH = 0.8
 TRACK_WIDTH = 0.4
 STRAP = 0.28
 RISER_SLOT = 9.05
+UPPER_RISER_SLOT = 10.85
 JUMPER_SLOTS = (9.65, 10.25)
 ROW_START = 0.3
 BANK_GAP = 0.3
 TOP_STRAP = 1.0
 BUS = 1.0
 BUS_CLEARANCE = 3.0
-BUS_PITCH = 2.6
+# Both buses span the array, so they are kept 3 um apart to hold their coupling near 5.8 fF.
+BUS_PITCH = 4.0
 SIDE_RISER = 1.5
 TIE = 3.0
 
@@ -95,11 +106,17 @@ def switches(kind, side):
 
 
 def column_banks():
-    """Switch banks of every column: top-plate resets in the outer columns, each unit's switches under it."""
+    """Switch banks of the P reset column and of each unit column, under the column's lower unit."""
     columns = [switches("reset", "P")]
     columns += [switches(kind, side) for kind, side in ARRAY]
-    columns.append(switches("reset", "N"))
     return columns
+
+
+def mirrored(spec):
+    """A bank drawn right to left with the N top plate in place of the P one."""
+    rename = {"TOPP": "TOPN"}
+    return dict(spec, strips=[rename.get(net, net) for net in reversed(spec["strips"])],
+                gates=[rename.get(net, net) for net in reversed(spec["gates"])])
 
 
 def bank_width(spec):
@@ -189,7 +206,79 @@ def via3_patch(cell, x, y):
 def unit_box(column, row):
     left = column * PITCH_X + UNIT_INSET
     bottom = row * PITCH_Y + TAB
-    return db.DBox(left, bottom, left + UNIT_SIDE, bottom + UNIT_SIDE)
+    return db.DBox(left, bottom, left + UNIT_WIDTH, bottom + UNIT_HEIGHT)
+
+
+def placements():
+    """Every active unit as (kind, side, column, row), the upper row reversing the lower."""
+    units = []
+    for position, unit in enumerate(ARRAY):
+        units.append((*unit, position + 1, ACTIVE_ROWS[0]))
+        units.append((*ARRAY[len(ARRAY) - 1 - position], position + 1, ACTIVE_ROWS[1]))
+    return units
+
+
+def centroid_offsets(cell):
+    """Each weight's centroid offset from the array centre, in pitches (x, y), with its unit count.
+
+    The units are grouped by the nets of their two plates as drawn, so a unit wired to the wrong
+    bottom plate moves its group's centroid. Dummies have their plates shorted and are left out.
+    """
+    layout = cell.layout()
+    netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    metals = {name: netlist.make_layer(dev.layer(layout, name), name) for name in ("met1", "met2", "met3", "met4")}
+    cuts = {name: netlist.make_layer(dev.layer(layout, name), name) for name in ("via", "via2", "via3")}
+    capm = netlist.make_layer(layout.layer(*CAPM), "capm")
+
+    # a via3 over capm lands on the top plate, not on the met3 below it
+    plate_via = cuts["via3"] & capm
+    metal_via = cuts["via3"] - capm
+    netlist.register(plate_via, "plate_via")
+    netlist.register(metal_via, "metal_via")
+    for layer in list(metals.values()) + [capm]:
+        netlist.connect(layer)
+    for lower, cut, upper in ((metals["met1"], cuts["via"], metals["met2"]), (metals["met2"], cuts["via2"], metals["met3"]),
+                              (metals["met3"], metal_via, metals["met4"]), (capm, plate_via, metals["met4"])):
+        netlist.connect(lower, cut)
+        netlist.connect(cut, upper)
+    netlist.extract_netlist()
+
+    def net(layer, point):
+        found = netlist.probe_net(layer, point)
+        return None if found is None else found.cluster_id
+
+    # the top-plate buses by their labels
+    sides = {}
+    for shape in cell.shapes(dev.layer(layout, "met4", dev.LABEL_PURPOSE)).each():
+        if shape.is_text() and shape.text_string in TOP.values():
+            side = "P" if shape.text_string == TOP["P"] else "N"
+            sides[net(metals["met4"], shape.dtext.trans.disp.to_p())] = side
+
+    units = [shape.dbox for shape in cell.shapes(layout.layer(*CAPM)).each()]
+    bounds = db.DBox()
+    for box in units:
+        bounds += box
+    centre = bounds.center()
+    kinds = {(column, row): kind for kind, side, column, row in placements()}
+    groups = {}
+    for box in units:
+        top, bottom = net(capm, box.center()), net(metals["met3"], box.center())
+        if top == bottom:
+            continue
+        column, row = round((box.left - UNIT_INSET) / PITCH_X), round((box.bottom - TAB) / PITCH_Y)
+        key = (bottom, top)
+        groups.setdefault(key, {"names": set(), "boxes": []})
+        groups[key]["names"].add(kinds.get((column, row), "?") + sides.get(top, "?"))
+        groups[key]["boxes"].append(box)
+
+    offsets = {}
+    for group in groups.values():
+        name = "/".join(sorted(group["names"]))
+        boxes = group["boxes"]
+        x = sum(box.center().x for box in boxes) / len(boxes) - centre.x
+        y = sum(box.center().y for box in boxes) / len(boxes) - centre.y
+        offsets[name] = (round(x / PITCH_X, 6), round(y / PITCH_Y, 6), len(boxes))
+    return dict(sorted(offsets.items()))
 
 
 def draw_unit(cell, column, row):
@@ -214,34 +303,46 @@ def draw_dummy(cell, column, row):
 
 
 def draw_array(cell):
-    """Units, dummy ring and top-plate buses; returns the bus heights and the VSSA corner of the ring."""
+    """Units, dummy ring and top-plate buses; returns the bus heights, the bus feeds, the VSSA corner of the
+    ring and each unit's riser as (x, net, tab height)."""
     patches = {}
     for column in range(COLUMNS):
         for row in range(ROWS):
-            if row == 1 and 0 < column < COLUMNS - 1:
+            if row in ACTIVE_ROWS and 0 < column < COLUMNS - 1:
                 continue
             patches[(column, row)] = draw_dummy(cell, column, row)
 
     # ring joined on met4
-    for row in (0, 2):
+    for row in (0, ROWS - 1):
         for column in range(COLUMNS - 1):
             right, left = patches[(column, row)][1], patches[(column + 1, row)][0]
             rect(cell, "met4", right.right, right.bottom, left.left, left.top)
     for column, side in ((0, 0), (COLUMNS - 1, 1)):
-        low, high = patches[(column, 0)][side], patches[(column, 2)][side]
+        low, high = patches[(column, 0)][side], patches[(column, ROWS - 1)][side]
         rect(cell, "met4", low.left, low.bottom, low.right, high.top)
 
     # active units and their straps
     top_of_array = unit_box(0, ROWS - 1).top
     bus_y = {"TOPP": top_of_array + BUS_CLEARANCE, "TOPN": top_of_array + BUS_CLEARANCE + BUS_PITCH}
-    strap_x = {"TOPP": [], "TOPN": []}
-    for position, (kind, side) in enumerate(ARRAY):
-        capm = draw_unit(cell, position + 1, 1)
+    risers = []
+    for kind, side, column, row in placements():
+        capm = draw_unit(cell, column, row)
         rect(cell, "met4", capm.left, capm.bottom, capm.right, capm.top)
         dev.cut_array(cell, "via3", capm.enlarged(-0.5, -0.5))
         x = capm.center().x
         net = TOP[side]
-        strap_x[net].append(x)
+        tab = capm.bottom - TAB / 2
+        if row == ACTIVE_ROWS[0]:
+            # the lower unit's top plate joins the upper unit of its column, which is on the same side
+            above = unit_box(column, ACTIVE_ROWS[1])
+            rect(cell, "met4", x - TOP_STRAP / 2, capm.top, x + TOP_STRAP / 2, above.bottom)
+            risers.append((PITCH_X * column + RISER_SLOT, BOTTOM[(kind, side)], tab))
+            continue
+
+        # The upper unit's riser comes down in the gap between columns, clear of the lower unit.
+        riser = PITCH_X * column + UPPER_RISER_SLOT
+        rect(cell, "met3", capm.right, capm.bottom - TAB, riser + 0.2, capm.bottom)
+        risers.append((riser, BOTTOM[(kind, side)], tab))
 
         # Both straps hop on met3 under the TOPP bus and run on to just under the TOPN bus, so that
         # they match; a TOPP strap meets its bus through the hop, a TOPN strap at its end.
@@ -255,35 +356,40 @@ def draw_array(cell):
         end = bus_y["TOPN"] + BUS / 2 if net == "TOPN" else bus_y["TOPN"] - BUS / 2 - 0.35
         rect(cell, "met4", x - TOP_STRAP / 2, crossing + 0.85, x + TOP_STRAP / 2, end)
 
-    # buses, fed at their outer ends from the reset switches
+    # Buses fed at their outer ends from the reset switches. Both span the whole array, so that
+    # TOPP and TOPN carry the same bus capacitance although their columns differ.
     ends = {"TOPP": -SIDE_RISER, "TOPN": COLUMNS * PITCH_X + SIDE_RISER}
     for net in ("TOPP", "TOPN"):
-        xs = strap_x[net] + [ends[net]]
         y = bus_y[net]
-        bus = rect(cell, "met4", min(xs) - 0.5, y - BUS / 2, max(xs) + 0.5, y + BUS / 2)
+        bus = rect(cell, "met4", ends["TOPP"] - 0.5, y - BUS / 2, ends["TOPN"] + 0.5, y + BUS / 2)
         dev.label(cell, "met4", bus, net)
         rect(cell, "met3", ends[net] - 0.3, y - 0.3, ends[net] + 0.3, y + 0.3)
         via3_patch(cell, ends[net], y)
-    return bus_y, ends, patches[(0, 0)][0]
+    return bus_y, ends, patches[(0, 0)][0], risers
 
 
 def draw(layout):
     cell = layout.create_cell("passive_adder")
-    bus_y, ends, corner = draw_array(cell)
+    bus_y, ends, corner, risers = draw_array(cell)
 
     # banks along each column, nfets and pfets each in one line
-    # The outer columns mirror each other, so that both resets sit as far from the active units.
     placed = []
     for column, (nbanks, pbanks) in enumerate(column_banks()):
         for banks in (nbanks, pbanks):
             x = PITCH_X * column + ROW_START
-            if column == COLUMNS - 1:
-                x = PITCH_X * COLUMNS - ROW_START - sum(bank_width(spec) + BANK_GAP for spec in banks) + BANK_GAP
             for spec in banks:
-                placed.append((x, spec))
+                placed.append((x, spec, strap_points(x, spec)))
                 x += bank_width(spec) + BANK_GAP
-    nfets = [(x, spec) for x, spec in placed if spec["model"] == NFET]
-    pfets = [(x, spec) for x, spec in placed if spec["model"] == PFET]
+
+    # The N reset column is the P one mirrored about the centre line, strap points included, so
+    # that PH1E and PH1EB couple into TOPN as they do into TOPP.
+    axis = PITCH_X * COLUMNS / 2
+    for x, spec, points in [entry for entry in placed if TOP["P"] in entry[1]["strips"]]:
+        rename = {"TOPP": "TOPN"}
+        placed.append((2 * axis - x - bank_width(spec), mirrored(spec),
+                       {rename.get(net, net): 2 * axis - centre for net, centre in points.items()}))
+    nfets = [(x, spec) for x, spec, points in placed if spec["model"] == NFET]
+    pfets = [(x, spec) for x, spec, points in placed if spec["model"] == PFET]
 
     # pins of each channel: sources and drains of the nfets, nfet gates, pfet gates and plates, pfet sources
     channel_a, channel_gn, channel_gp, channel_c = Channel(), Channel(), Channel(), Channel()
@@ -292,21 +398,27 @@ def draw(layout):
             return channel_gn if net in spec["gates"] else channel_a
         return channel_gp if net in spec["gates"] or bank_sides(spec).get(net) == "top" else channel_c
 
-    for x, spec in placed:
-        for net, centre in strap_points(x, spec).items():
+    for x, spec, points in placed:
+        for net, centre in points.items():
             channel_of(spec, net).add(net, centre)
 
-    # verticals: each unit's bottom-plate riser, jumpers for the sources, the top-plate feeds
-    verticals = [(PITCH_X * (position + 1) + RISER_SLOT, BOTTOM[unit]) for position, unit in enumerate(ARRAY)]
+    # verticals: each unit's bottom-plate riser, jumpers for the sources, the top-plate feeds, the diodes
+    verticals = list(risers)
     free = [PITCH_X * column + slot for column in range(1, COLUMNS - 1) for slot in JUMPER_SLOTS]
     for net in sorted(channel_c.spans):
         centre = sum(channel_c.spans[net]) / 2
         slot = min(free, key=lambda value: abs(value - centre))
         free.remove(slot)
-        verticals.append((slot, net))
-    verticals += [(ends["TOPP"], "TOPP"), (ends["TOPN"], "TOPN")]
+        verticals.append((slot, net, None))
+    verticals += [(ends["TOPP"], "TOPP", bus_y["TOPP"]), (ends["TOPN"], "TOPN", bus_y["TOPN"])]
+    diodes = []
+    for net in ANTENNA_DIODES:
+        centre = sum(channel_gn.spans[net]) / 2
+        slot = min(free, key=lambda value: abs(value - centre))
+        free.remove(slot)
+        diodes.append((slot, net))
     channels = (channel_a, channel_gn, channel_gp, channel_c)
-    for x, net in verticals:
+    for x, net, end in verticals + [(x, net, None) for x, net in diodes]:
         for channel in channels:
             if net in channel.spans:
                 channel.add(net, x)
@@ -321,21 +433,21 @@ def draw(layout):
     channel_a.top = unit_box(0, 0).bottom - TAB - 1.2
     n_y = channel_a.bottom() - 0.7 - n_reach
     ground_tap = (n_y - n_gates - 0.91, n_y - n_gates - 0.5)
-    channel_gn.top = ground_tap[0] - 0.8
+    diode_row = (ground_tap[0] - 0.8 - DIODE_SIDE, ground_tap[0] - 0.8)
+    channel_gn.top = diode_row[0] - 0.8
     channel_gp.top = channel_gn.bottom() - 1.5 * TRACK_PITCH
     supply_tap = (channel_gp.bottom() - 1.21, channel_gp.bottom() - 0.8)
     p_top = supply_tap[0] - 0.5 - p_gates
     channel_c.top = p_top - p_reach - 0.7
 
     # banks, each bar strapped on met2 into its channel
-    for x, spec in placed:
+    for x, spec, points in placed:
         sides = bank_sides(spec)
         if spec["model"] == NFET:
             row = dev.finger_row(cell, NFET, x, n_y, spec["w"], spec["l"], spec["strips"], spec["gates"], sides)
         else:
             row = dev.finger_row(cell, PFET, x, p_top - spec["w"], spec["w"], spec["l"], spec["strips"], spec["gates"],
                                  sides, well=False)
-        points = strap_points(x, spec)
         for net, bars in row.pins.items():
             channel = channel_of(spec, net)
             centre = points[net]
@@ -345,22 +457,27 @@ def draw(layout):
             via2(cell, centre, channel.y(net))
 
     # verticals, with the risers carried on to their unit's tab and the feeds to their bus
-    tab = unit_box(0, 1).bottom - TAB / 2
-    for x, net in verticals:
+    for x, net, end in verticals:
+        ys = [channel.y(net) for channel in channels if net in channel.spans]
+        if end is not None:
+            ys.append(end)
+        for y in ys:
+            via2(cell, x, y)
+        vertical(cell, x, min(ys), max(ys))
+
+    # antenna diodes, each on a free slot above its gate track
+    for x, net in diodes:
+        centre = sum(diode_row) / 2
+        dev.diode(cell, x - DIODE_SIDE / 2, diode_row[0], x + DIODE_SIDE / 2, diode_row[1])
+        via1(cell, x, centre)
         ys = [channel.y(net) for channel in channels if net in channel.spans]
         for y in ys:
             via2(cell, x, y)
-        if net in TOP.values():
-            ys.append(bus_y[net])
-            via2(cell, x, bus_y[net])
-        elif net in BOTTOM.values():
-            ys.append(tab)
-            via2(cell, x, tab)
-        vertical(cell, x, min(ys), max(ys))
+        vertical(cell, x, min(ys), centre)
 
     # implants, threshold and well, one box a line so that no notch is left between banks
-    left = min(x for x, spec in placed) - 0.3
-    right = max(x + bank_width(spec) for x, spec in placed) + 0.3
+    left = min(x for x, spec, points in placed) - 0.3
+    right = max(x + bank_width(spec) for x, spec, points in placed) + 0.3
     n_high = n_y + max(spec["w"] for x, spec in nfets)
     p_bottom = min(p_top - spec["w"] for x, spec in pfets)
     rect(cell, "nsdm", left, n_y - dev.IMPLANT_ENCLOSES_DIFF, right, n_high + dev.IMPLANT_ENCLOSES_DIFF)
@@ -388,6 +505,10 @@ def draw(layout):
         for net, box in channel.draw(cell).items():
             if net in PORTS and net not in TOP.values() and channel is not channel_c:
                 dev.label(cell, "met3", db.DBox(box.left, box.bottom, box.left + 0.6, box.top), net)
+
+    # each weight's centroid, from the drawn plates
+    for name, (x, y, count) in centroid_offsets(cell).items():
+        print(f"passive_adder: {name:4s} centroid offset x {x:+.3f}, y {y:+.3f} pitches, {count} units")
     return cell
 
 

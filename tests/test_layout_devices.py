@@ -46,3 +46,20 @@ def test_gate_contact_alone_on_a_side_keeps_clear_of_the_diffusion(cell, model, 
     assert gate_contacts
     gap = min(b.bottom for b in gate_contacts) - row.diffusion.top
     assert gap >= least - 1e-6
+
+
+def test_diode_is_marked_and_contacted_up_to_met1(cell):
+    pad = dev.diode(cell, 0, 0, 0.6, 0.6)
+    body = db.DBox(0, 0, 0.6, 0.6)
+    assert _boxes(cell, "diode") == [body]
+    assert _boxes(cell, "diff") == [body]
+    assert any(box.enlarged(-0.125, -0.125) == body for box in _boxes(cell, "nsdm"))
+    assert not _boxes(cell, "lvtn")
+    contacts = [box for box in _boxes(cell, "licon") if box.inside(body)]
+    assert contacts
+    assert pad in _boxes(cell, "met1")
+
+
+def test_diode_too_small_for_a_contact_is_refused(cell):
+    with pytest.raises(ValueError):
+        dev.diode(cell, 0, 0, 0.25, 0.25)

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from analysis.quantizer import (bisect_threshold, conversions, ideal_code, near_threshold, top_gain,
-                                wrong_codes)
+from analysis.quantizer import (bisect_threshold, clocks_per_conversion, conversions, ideal_code, near_threshold,
+                                top_gain, wrong_codes)
 from analysis.waveforms import SimulationOutputError
 
 GAIN = 0.2334
@@ -135,3 +135,35 @@ def test_conversions_short_run_fails():
     table = synthetic_run([5], [0.07], [30e-9])
     with pytest.raises(SimulationOutputError, match="only"):
         conversions(table, VDD, 4, PERIOD)
+
+
+def _clock_train(starts, width=2e-9, step=0.1e-9, stop=4 * PERIOD):
+    time = np.arange(0.0, stop, step)
+    clock = np.zeros_like(time)
+    for start in starts:
+        clock[(time >= start) & (time < start + width)] = VDD
+    return time, clock
+
+
+def test_clocks_per_conversion_counts_each_period():
+    edges = np.array([0.5, 1.5, 2.5]) * PERIOD
+    starts = [edges[0] + 20e-9, edges[0] + 40e-9, edges[0] + 60e-9,
+              edges[1] + 20e-9, edges[1] + 40e-9, edges[1] + 60e-9, edges[1] + 80e-9, edges[1] + 100e-9,
+              edges[2] + 20e-9]
+    time, clock = _clock_train(starts)
+    assert list(clocks_per_conversion(time, clock, edges, PERIOD, VDD / 2)) == [3, 5, 1]
+
+
+def test_clocks_per_conversion_counts_rises_only():
+    # a clock high across a sampling edge counts once, in the conversion where it rose
+    edges = np.array([0.5, 1.5]) * PERIOD
+    time, clock = _clock_train([edges[1] - 1e-9, edges[1] + 30e-9], width=5e-9)
+    assert list(clocks_per_conversion(time, clock, edges, PERIOD, VDD / 2)) == [1, 1]
+
+
+def test_clocks_per_conversion_needs_the_whole_last_period():
+    time, clock = _clock_train([PERIOD], stop=2 * PERIOD)
+    with pytest.raises(SimulationOutputError):
+        clocks_per_conversion(time, clock, np.array([1.5 * PERIOD]), PERIOD, VDD / 2)
+    with pytest.raises(SimulationOutputError):
+        clocks_per_conversion(time, clock, np.array([]), PERIOD, VDD / 2)

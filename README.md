@@ -26,10 +26,12 @@ The passive adder and the comparator are drawn by one klayout.db script
 (`layout/quantizer_core.py`, run by `make layout`) and are simulated as their extracted
 netlists in every bench that uses them. Both pass KLayout's and Magic's DRC and LVS through
 their own configurations, `signoff/passive_adder.toml` and `signoff/comparator.toml`.
+signoff's DRC runs no antenna rules, so `make antenna` runs Magic's antenna check on both cells
+in CI and fails on any violation.
 
 | cell | floor plan | area |
 |---|---|---|
-| passive_adder | eight 6.9 um MIM units in one row (X2P UN X1P X1N X1N X1P UP X2N) inside a ring of 22 shorted dummies; each unit's switches in a column below it | 119.7 x 72.7 um |
+| passive_adder | each 100 fF unit as two 6.9 x 3.37 um MIM half units in two rows, the lower UP UN X1P X1N X1N X1P X2N X2P and the upper the same reversed, so every weight of each side is centred on the array; shorted dummies around; the N reset column mirrors the P one; antenna diodes on PH1E, PH1 and PH2 | 119.7 x 67.45 um |
 | comparator | StrongARM core whose right half mirrors its left, each half in common centroid with dummies; the output logic under a substrate cut on its own ground | 909 um2 |
 
 ![Passive adder layout](doc/plots/passive_adder_layout.png)
@@ -106,7 +108,8 @@ Icarus Verilog, Yosys and the SKY130 kit under `PDK_ROOT`. Only a run whose last
     make modulator   # set-up, then the whole modulator at tt: prints sinad_db, swing1_pct,
                      # swing2_pct and writes doc/plots/modulator_tt.png
     make modulator-debug CORNER=ss_cold CYCLES=64
-                     # a shorter whole-modulator run at one corner (at least 64 cycles)
+                     # a shorter whole-modulator run at one corner (SINAD from 64 cycles up;
+                     # RELTOL=, and SAVE="v(node) ..." for more vectors)
     make crossings   # each block's shortest bench at the crossings of the supply and
                      # temperature ranges and at the two passives corners (outside CI)
     make model-runs  # the model bench at each corner, then SNDR against amplitude, X1's peak

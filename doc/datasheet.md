@@ -182,7 +182,12 @@ parameters. Its table, `doc/model_runs.md`, is generated.
 The passive adder and the comparator are drawn by one klayout.db script
 (`layout/quantizer_core.py`) in common centroid with dummies. Both pass KLayout's and
 Magic's DRC and LVS through signoff, and every sign-off bench that uses them
-simulates their extracted netlists.
+simulates their extracted netlists. In the adder each 100 fF unit is two half units in two
+rows, the upper row the lower one reversed, so every weight of each side (UP, X1 and X2 on P
+and on N) has its centroid at the array's centre, and the N side's reset column mirrors the P
+side's so the clock wiring couples equally into both top plates. Diodes on PH1E, PH1 and PH2
+keep the gates they reach within the kit's antenna ratio, which Magic's antenna check
+(`make antenna`) judges on both cells.
 
 ![Passive adder layout](plots/passive_adder_layout.png)
 ![Comparator layout](plots/comparator_layout.png)

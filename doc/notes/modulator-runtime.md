@@ -64,3 +64,44 @@ loaded gate. On a two-conversion deck at ss, 1.62 V, 85 C this took 104 s of CPU
 time: the strong one took 121 s on the same deck. The CPU time of each corner's 256-cycle
 run in CI is in the closing table of the README.
 
+
+## Kit cells in the loop
+
+Seen: CI may get two cores and must finish in 7,200 s, but the CI run of commit b347b1d took
+about 19,000 s of CPU, 13,186 s of it in the three 256-cycle runs. Short runs at tt showed
+device evaluation at 73 % of the CPU, 534 of the deck's 876 MOSFETs inside 117 kit cells, and
+removing the controller's 20 output buffers alone saving 22 %. The kit cells were the switch
+drivers' interlocks, the clock phases and the first integrator's DAC logic.
+
+Fix: those gates are now transistors in `adder_drivers`, `clock_phases`, `int1_network` and
+`int2_network`, with the logic library's unit sizes and one instance a device (fingers as nf).
+The deck with the extracted core now holds 590 MOSFETs, 122 of them in kit cells (the
+controller's 20 output buffers, which the flow places, and the testbench's clock buffer). The
+hold latch went too (see the note on the solver and the SAR clock's hold latch).
+
+Measured on 24-cycle runs (`MODULATOR_CYCLES=24`, signoff sim, core extracted), each pair run
+side by side on a loaded machine, so only the ratios within a pair mean anything:
+
+| corner | kit gates, reltol 3e-4 | transistors, 3e-4 | ratio | transistors, 1e-3 | ratio to 3e-4 |
+|---|---|---|---|---|---|
+| tt | 871.2 s | 660.5 s | 0.76 | 513.0 s | 0.78 |
+| ss_cold | 900.4 s | 664.7 s | 0.74 | 527.1 s | 0.79 |
+| ff_hot | 792.5 s | 624.2 s | 0.79 | 478.3 s | 0.77 |
+
+The tt pairs ran in one batch. The 1e-3 runs at ss_cold and ff_hot ran in a later batch than
+their 3e-4 pairs, beside the 256-cycle runs, so their ratios carry the change of load as well.
+
+## reltol 1e-3 changes the codes over 256 cycles
+
+Seen: with the hold that has one stable state, 24-cycle runs at reltol 1e-3 gave the same codes
+and three comparator clocks a conversion at every corner, for 0.77 to 0.79 of the CPU. The
+256-cycle pair at tt on the same gates (signoff sim, core extracted, side by side) did not hold
+that: 3297.8 s of CPU at 1e-3 against 4530.2 s at 3e-4 (0.73), but 33 of the 256 codes
+differed from conversion 143 on, and X1's swing was 23.570 % FS against 23.628 %.
+
+Cause: a few decisions in a long run fall within the solver's error of a threshold, and once one
+code differs, the loop's later codes follow a different path.
+
+Fix: none. The long runs stay at reltol 3e-4, because a looser setting must keep the codes of a
+256-cycle run and its swings within 0.05 % FS. `MODULATOR_RELTOL` sets another tolerance for a
+debugging run only.

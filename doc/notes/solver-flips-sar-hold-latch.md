@@ -10,28 +10,47 @@ following the transistors within 0.1 % and 0.7 %, so the integrators were doing 
 asked. Its codes matched the ideal quantization of the sampled Y except in a few cycles, where
 the first decision disagreed with Y by 17 to 90 mV at the comparator.
 
-## Cause
-
 A 12-cycle run at tt that saved the quantizer's nodes showed conversions with up to 33
 comparator clocks. In those, the comparator clock rose, the StrongARM regenerated slowly
 (about 12 ns for 10 to 20 mV with its weak tail), and the clock then fell with READY still
-low, so the controller took no bit, the DAC never moved, and the comparator fired again. The
-hold latch in `clock_phases` went from reset to set within one 0.42 ns time step, right after
-a 1.23 ns step, while READY, the only signal that can set it, stayed at 0 V at every time
-point. That is the solver landing the latch in its other state, not the circuit. The
-conversion bench, at reltol 1e-4 and trapezoidal integration, never showed it.
+low, so the controller took no bit, the DAC never moved, and the comparator fired again.
+
+We first moved the long runs to reltol 3e-4, where a 7-cycle run at tt gave three clocks in
+every conversion. That only made the fault rarer: a 24-cycle run at tt at reltol 3e-4, with
+the quantizer core extracted, later gave four clocks in conversions 8 and 16, and codes that
+parted from the other corners' from conversion 18 on.
+
+## Cause
+
+The hold was a cross-coupled NOR latch of kit cells (`hold_n = NOR(READY, hold)`,
+`hold = NOR(hold_n, hold_clear)`), set by READY and cleared through a MIM-loaded AND gate one
+ramp after READY fell. With READY low it has two stable states.
+
+A 12-cycle run at tt at reltol 1e-3 on that circuit, saving READY, the latch's four nodes and
+DONE and SETTLED (`MODULATOR_CYCLES=12 MODULATOR_RELTOL=1e-3 MODULATOR_SAVE=...`, schematic
+gates, core extracted), gave 4, 5, 6, 3, 3, 3, 33, 3, 11, 5, 33 and 5 clocks in its 12
+conversions. In conversion 6 the comparator clock was high from 10.9 ns after the sampling
+edge. At 20.21 ns the latch was reset (hold 0 V, hold_n 1.80 V); the next accepted point,
+0.42 ns later after a 1.23 ns step, had hold at 1.47 V and hold_n at 0.03 V, and the
+comparator clock falling. READY, DONE, ready_n and hold_clear did not move at either point or
+after. Nothing drove the latch, so this is not a race that the silicon shares. The latch's
+nodes hold a few fF, so its whole swing is a few fC of charge, below what Gear's truncation
+check at trtol 7 and chgtol 1 fC can reject. Newton at that step found the latch's other
+solution, and the step was accepted. It then repeated every 11.5 ns for the rest of the
+conversion.
 
 ## Fix
 
-The long runs now use reltol 3e-4. The same 7-cycle run at tt gave three comparator clocks
-and three READY pulses in every conversion at reltol 3e-4 (192 s of CPU) and at trtol 1 (224
-s), where reltol 1e-3 gave 4, 5, 6 and 33 clocks in four of its seven conversions. The
-spurious clocks also cost time: the 7-cycle run at reltol 3e-4 took 11 s of CPU a simulated
-clock period (reset cycles included), against about 19 s for the 64-cycle run at reltol 1e-3.
+The hold is now a stage with one stable state for each level of READY: READY empties hold_n
+through a wide nfet, a narrow pfet refills it into a 10 x 10 um MIM load after READY falls,
+and `hold = INV(hold_n)`. With READY low the equations have only the reset solution, so no
+time step can leave the hold set. It holds the comparator in reset for the same kind of ramp
+after any READY pulse, and SETTLED takes over once the controller's request reaches the DAC.
 
-## Result
-
-The CI run of commit b347b1d, at reltol 3e-4 with the quantizer core extracted, gave SINAD of
-53.17, 51.54 and 50.08 dB and swings of 24.90, 23.69 and 23.65 % FS for X1 and 13.30, 12.91
-and 13.45 % FS for X2 at tt, ss_cold and ff_hot, each 256-cycle run taking 3963.4 to 4855.8 s
-of CPU.
+On the rewritten gates, 24-cycle runs (`MODULATOR_CYCLES=24`, core extracted) gave three
+comparator clocks in every conversion at every corner, at reltol 3e-4 and at 1e-3, with the
+same codes at both tolerances. At ss_cold and ff_hot the codes were also those of the old
+circuit at 3e-4; at tt they part from conversion 18, after the old circuit's extra clocks.
+The numbers are in the runtime note. The modulator and conversion benches print the fewest
+and the most comparator clocks in a conversion, and project rows require exactly three at
+every corner.
