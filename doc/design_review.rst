@@ -83,9 +83,10 @@ added D1 to D3. A review of the drawn core added P6 to P10. A finding whose test
      - One command bench per corner; power from a short bench at tt; start-up on the
        integrators and clock phases only. The drawn cells' configurations run beside the
        models configuration, and ``make modulator-debug`` runs a shorter record at one corner.
-     - CPU time of the modulator bench at each corner, printed as ``cpu_s``: 4366.6 s at tt,
-       4855.8 s at ss_cold and 3963.4 s at ff_hot in the CI run of commit b347b1d, over its
-       20-minute budget, so it stays on the pending list.
+     - CPU time of the modulator bench at each corner, printed as ``cpu_s`` at the end of CI:
+       5830.9 s at tt, 6122.7 s at ss_cold and 5238.3 s at ff_hot in the CI run of commit
+       01ac3ec (a second CI shared the machine), over its 20-minute budget, so it stays on the
+       pending list.
    * - R10
      - The power figure missed the controller.
      - minor
@@ -133,12 +134,12 @@ added D1 to D3. A review of the drawn core added P6 to P10. A finding whose test
        the middle code centres. Once fixed, the clock edge's kick on the top plates, made
        differential by the unequal reference switches, still moved thresholds by over 1 mV.
      - serious
-     - A READY hold latch that holds for any pulse width, a settled flag from the switch
-       drivers with a settle delay that starts when the switch gates move, and a weak
-       comparator tail.
+     - A READY hold that holds for any pulse width (now a stage with one stable state, see
+       P9), a settled flag from the switch drivers with a settle delay that starts when the
+       switch gates move, and a weak comparator tail.
      - ``conversion`` bench with X1 and X2 at 25% FS and its common offset measured, at every
        corner and at the crossings: no wrong code. Modulator bench at ss_cold, quantizer core
-       extracted: 51.54 dB with swings of 23.69% and 12.91% FS (CI run of commit b347b1d).
+       extracted: 50.95 dB with swings of 23.77% and 12.93% FS (CI run of commit 01ac3ec).
    * - D2
      - A loop break with a series voltage source alone overstated the margin in Phi2, where
        the summing node sees only Cf1 and the gate.
@@ -149,7 +150,7 @@ added D1 to D3. A review of the drawn core added P6 to P10. A finding whose test
      - The 256-cycle run costs about 40 minutes of CPU at each corner.
      - minor
      - See R9.
-     - CPU time printed by the modulator bench, now 66 to 81 minutes a corner (see R9).
+     - CPU time printed by the modulator bench, now 87 to 102 minutes a corner (see R9).
    * - P6
      - The drawn adder breaks the antenna rule, and signoff's DRC runs no antenna rules: PH1E
        at ratio 1281, PH1 and PH2 at 455, against 400 on metal3.
@@ -182,8 +183,9 @@ added D1 to D3. A review of the drawn core added P6 to P10. A finding whose test
        hold with one stable state; the whole-modulator configuration on every core.
      - Rows requiring exactly three comparator clocks a conversion in the modulator and
        conversion benches at every corner; 24-cycle runs at each corner with the same codes at
-       reltol 3e-4 and 1e-3; CPU of each long bench printed at the end of CI. The CPU targets
-       are on the pending list while they are missed.
+       reltol 3e-4 and 1e-3; CPU of each long bench printed at the end of CI. Three clocks in
+       every conversion at every corner in the CI run of commit 01ac3ec. The CPU targets are
+       on the pending list while they are missed.
    * - P10
      - The drawn comparator seemed to match worse than its schematic: 3.85 mV sigma extracted
        (14 samples) against 2.53 mV schematic (12 samples).

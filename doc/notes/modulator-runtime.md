@@ -97,7 +97,9 @@ Seen: with the hold that has one stable state, 24-cycle runs at reltol 1e-3 gave
 and three comparator clocks a conversion at every corner, for 0.77 to 0.79 of the CPU. The
 256-cycle pair at tt on the same gates (signoff sim, core extracted, side by side) did not hold
 that: 3297.8 s of CPU at 1e-3 against 4530.2 s at 3e-4 (0.73), but 33 of the 256 codes
-differed from conversion 143 on, and X1's swing was 23.570 % FS against 23.628 %.
+differed from conversion 143 on, and X1's swing was 23.570 % FS against 23.628 %. At ss_cold
+the pair took 3532.0 s against 4864.2 s (0.73), 82 codes differed from conversion 98 on, and
+X1's swing was 23.700 % FS against 24.042 %.
 
 Cause: a few decisions in a long run fall within the solver's error of a threshold, and once one
 code differs, the loop's later codes follow a different path.
@@ -105,3 +107,26 @@ code differs, the loop's later codes follow a different path.
 Fix: none. The long runs stay at reltol 3e-4, because a looser setting must keep the codes of a
 256-cycle run and its swings within 0.05 % FS. `MODULATOR_RELTOL` sets another tolerance for a
 debugging run only.
+
+## The CI run with the transistor gates
+
+The CI run of commit 01ac3ec (`.ci/run` in a clean clone under `taskset -c 2-7`, while a second
+clean clone ran the same CI on cores 0 and 1) passed every configuration, with three comparator
+clocks in every conversion at every corner. It took 7070 s of wall time and 28,061 s of CPU
+(user and system, `/usr/bin/time -v`). CPU a bench:
+
+| bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| modulator, 256 cycles | 5830.9 s | 6122.7 s | 5238.3 s |
+| power | 2581.5 s | | |
+| overload | | 879.8 s | |
+| conversion | 334.2 s | 391.7 s | 317.2 s |
+| model | 130.9 s | 128.2 s | 141.5 s |
+
+The 256-cycle runs cost more than in the CI run of commit b347b1d (4366.6, 4855.8 and
+3963.4 s), which had the machine to itself; no pair of runs under equal load has compared the
+two circuits over 256 cycles, so only the 24-cycle pairs above measure the gates' effect. The
+50 mismatch samples of the comparator's offset at ss_cold run in both the comparator's and the
+whole modulator's configuration, about 1,600 s of CPU each. The clone on two cores had not
+finished after 7,200 s: its 256-cycle runs at tt and ss_cold had started 43 minutes in, after
+the comparator's samples, and the run at ff_hot had not started.
