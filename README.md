@@ -104,8 +104,8 @@ longest, took 5830.9 s of CPU at tt, 6122.7 s at ss_cold and 5238.3 s at ff_hot,
 20-minute budget of design review R9, so it stays on the pending list. The power bench took
 2581.5 s, the overload bench 879.8 s, and the conversion bench 317.2 to 391.7 s a corner. The
 whole of `.ci/run` on a clean clone took 7070 s of wall time and 28,061 s of CPU on six cores
-(`taskset -c 2-7`), while a second clean clone ran CI on the other two cores. The same CI on two
-cores alone does not finish within the 7,200 s that CI allows, which is on the pending list.
+(`taskset -c 2-7`), while a second clean clone ran the same CI on the other two cores. That one
+had not finished after the 7,200 s that CI allows, which is on the pending list.
 
 ## Tools and commands
 
