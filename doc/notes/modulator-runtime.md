@@ -101,8 +101,11 @@ differed from conversion 143 on, and X1's swing was 23.570 % FS against 23.628 %
 the pair took 3532.0 s against 4864.2 s (0.73), 82 codes differed from conversion 98 on, and
 X1's swing was 23.700 % FS against 24.042 %.
 
-Cause: a few decisions in a long run fall within the solver's error of a threshold, and once one
-code differs, the loop's later codes follow a different path.
+Cause: with the same codes, the second integrator's samples drifted apart between the two
+tolerances, steadily, to 8.5 mV at tt and 10.4 mV at ss_cold by the conversion before the first
+different code, while X1 stayed within 0.25 mV. At that conversion the run at 1e-3 put Y within
+2.7 mV (tt) and 4.2 mV (ss_cold) of a threshold, and its code moved by one step. From there
+the loop's later codes follow another path.
 
 Fix: none. The long runs stay at reltol 3e-4, because a looser setting must keep the codes of a
 256-cycle run and its swings within 0.05 % FS. `MODULATOR_RELTOL` sets another tolerance for a

@@ -33,11 +33,10 @@ conversions. In conversion 6 the comparator clock was high from 10.9 ns after th
 edge. At 20.21 ns the latch was reset (hold 0 V, hold_n 1.80 V); the next accepted point,
 0.42 ns later after a 1.23 ns step, had hold at 1.47 V and hold_n at 0.03 V, and the
 comparator clock falling. READY, DONE, ready_n and hold_clear did not move at either point or
-after. Nothing drove the latch, so this is not a race that the silicon shares. The latch's
-nodes hold a few fF, so its whole swing is a few fC of charge, below what Gear's truncation
-check at trtol 7 and chgtol 1 fC can reject. Newton at that step found the latch's other
-solution, and the step was accepted. It then repeated every 11.5 ns for the rest of the
-conversion.
+after. Nothing drove the latch, so the solver's step landed it in its other stable state,
+and this is not a race that the silicon shares. It then repeated every 11.5 ns for the rest of
+the conversion. Why the step was accepted was not traced; we expect the latch's few fC of
+swing to lie below the truncation check at trtol 7 and chgtol 1 fC, but no run has shown it.
 
 ## Fix
 
