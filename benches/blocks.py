@@ -18,6 +18,8 @@ BOLTZMANN = 1.380649e-23
 # OTA loads a side. OTA2 sees one adder unit, Cf2 (1 - beta) with beta near 0.45, and its own wiring.
 OTA1_LOAD = 1.65e-12
 OTA2_LOAD = 0.26e-12
+# wire load of each summing node, as in integrator 1
+SUMMING_WIRE = 10e-15
 NOISE_BAND = (10.0, 10e3)
 WHITE_BAND = (1e6, 20e6)
 
@@ -328,7 +330,8 @@ option numdgt=9
 op
 let ota1_supply = -i(vdda1)
 let ota2_supply = -i(vdda2)
-print ota1_supply ota2_supply
+let ota1_cgg = @m.xota1.xinp.msky130_fd_pr__pfet_01v8_lvt[cgg]
+print ota1_supply ota2_supply ota1_cgg
 let shift1 = v(vcm) - v(xota1.vbn)
 let shift2 = v(vcm) - v(xota2.vbn)
 alter @v.xbleed1.vsh[dc] = shift1
@@ -364,8 +367,10 @@ def ota_figures(folder):
     noise = columns(folder / "blocks_ota_noise.txt", ["frequency", "inoise_spectrum"])
     dc = columns(folder / "blocks_ota_dc.txt", ["vin1", "vout1", "vin2", "vout2"])
 
-    supply = printed_values(folder / "blocks_ota.log", ["ota1_supply", "ota2_supply"])
-    result = {f"ota{number}_supply_a": supply[f"ota{number}_supply"] for number in (1, 2)}
+    printed = printed_values(folder / "blocks_ota.log", ["ota1_supply", "ota2_supply", "ota1_cgg"])
+    result = {f"ota{number}_supply_a": printed[f"ota{number}_supply"] for number in (1, 2)}
+    # Cp1, a side: one input device's gate at the operating point and the summing node's wire
+    result["ota1_cp_f"] = printed["ota1_cgg"] + SUMMING_WIRE
     for number in (1, 2):
         gain = ac[f"gain{number}"]
         result[f"ota{number}_gain_db"] = float(20 * np.log10(np.abs(gain[0])))
@@ -615,9 +620,13 @@ def comparator_figures(folder, vdd, kelvin_temperature):
 
 
 def measure(settings):
+    # input_branch takes its helpers from this module
+    from input_branch import input_branch_parameters
+
     start = cpu_seconds()
     result = {}
-    for block in (ota_parameters, integrator_parameters, adder_parameters, comparator_parameters):
+    for block in (ota_parameters, integrator_parameters, adder_parameters, comparator_parameters,
+                  input_branch_parameters):
         result.update(block(settings))
     result["cpu_s"] = cpu_seconds() - start
     return result

@@ -15,7 +15,7 @@ import blocks  # noqa: E402
 from analysis.quantizer import clocks_per_conversion  # noqa: E402
 from analysis.spectrum import sinad_db  # noqa: E402
 from analysis.waveforms import SimulationOutputError, swing_pct  # noqa: E402
-from model.adder_modulator import Parameters, replay, rms_error_pct  # noqa: E402
+from model.adder_modulator import Parameters, replay, rms_difference_pct, rms_error_pct  # noqa: E402
 
 # 256 cycles in sign-off; a shorter run for debugging a corner (make modulator-debug) sets it lower
 CYCLES = int(os.environ.get("MODULATOR_CYCLES", "256"))
@@ -27,7 +27,7 @@ def replay_parameters(settings):
     """The integrators' parameters from this bench's own block simulations at its corner."""
     measured = {**blocks.ota_parameters(settings), **blocks.integrator_parameters(settings)}
     return Parameters(
-        cp1=0.4e-12,
+        cp1=measured["ota1_cp_f"],
         gain1=10 ** (measured["ota1_gain_db"] / 20), tau1=measured["int1_tau_s"],
         slew1=measured["int1_slew_v_per_s"], swing1=measured["ota1_swing_v"],
         gain2=10 ** (measured["ota2_gain_db"] / 20), tau2=measured["int2_tau_s"],
@@ -66,6 +66,8 @@ def main():
     np.savez(folder / "replay.npz", x1=model1, x2=model2, replayed=replayed)
     print(f"int1_rms_error_pct = {rms_error_pct(model1, x1, replayed):.3f}")
     print(f"int2_rms_error_pct = {rms_error_pct(model2, x2, replayed):.3f}")
+    print(f"int1_rms_difference_pct = {rms_difference_pct(model1, x1, replayed):.3f}")
+    print(f"int2_rms_difference_pct = {rms_difference_pct(model2, x2, replayed):.3f}")
     print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
 
 

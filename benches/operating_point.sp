@@ -12,6 +12,7 @@
 .param tclk=781.25n
 .param nreset=30
 .param nrun=10
+.param nswing=8
 
 * each integrator on its own analog supply, so its OTA current can be read
 vdda vdda 0 {vdd}
@@ -37,8 +38,12 @@ ccmpclk cmpclk 0 5f
 * reset first, then codes k = 3, 4, 4, 3
 vrun run_src 0 pwl(0 0 {nreset*tclk} 0 {nreset*tclk+1n} {vdd})
 rrun run_src run 100
-vsel3 sel3_src 0 pulse(0 {vdd} {(nreset+0.75)*tclk} 1n 1n {2*tclk-1n} {4*tclk})
+vsel3 sel3_run 0 pulse(0 {vdd} {(nreset+0.75)*tclk} 1n 1n {2*tclk-1n} {4*tclk} 3)
 rsel3 sel3_src sel3 100
+
+* From cycle nreset+11 on, four codes 3, then four 4s and four 3s in turn, which swing X1 between about
+* -0.2 and +0.2 V differential, for the sinks' and sources' headroom at X1's peak
+vswing sel3_src sel3_run pulse(0 {vdd} {(nreset+14.75)*tclk} 1n 1n {4*tclk-1n} {8*tclk})
 
 xbias vdda 0 ibias ib1 ib2 bias_tree
 xint1 vdda1 0 vddd 0 inp inn vcm vcmi vrefp vrefn ib1 x1p x1n ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb
@@ -53,7 +58,7 @@ xa1n2 x1n vcm sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xa2p x2p vcm sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xa2n x2n vcm sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
-.tran 2n {(nreset+nrun)*tclk} 0 5n
+.tran 2n {(nreset+12+nswing)*tclk} 0 5n
 
 * tail figures are the |Vds| of the cascode next to the pair, the device that runs out first
 .meas tran tail1_vds_reset min par('v(xint1.xota.ntail)-v(xint1.xota.tail)') from={(nreset-2)*tclk} to={nreset*tclk}
@@ -67,4 +72,12 @@ xa2n x2n vcm sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 .meas tran ota1_ua avg par('-1e6*i(vdda1)') from={(nreset+nrun-4)*tclk} to={(nreset+nrun)*tclk}
 .meas tran ota2_ua avg par('-1e6*i(vdda2)') from={(nreset+nrun-4)*tclk} to={(nreset+nrun)*tclk}
 .meas tran bias_tree_ua avg par('-1e6*i(vdda)') from={(nreset+nrun-4)*tclk} to={(nreset+nrun)*tclk}
+
+* X1 at its two settled extremes, then the sinks' |Vds| (the folding nodes' voltage) and the output
+* sources' |Vds| (VDDA less srcp or srcn). The minimum is taken over the whole swing phase, so it
+* includes the switches' kicks on X1.
+.meas tran ota1_x1_high find par('v(x1p)-v(x1n)') at={(nreset+13.95)*tclk}
+.meas tran ota1_x1_low find par('v(x1p)-v(x1n)') at={(nreset+17.95)*tclk}
+.meas tran ota1_sink_vds_peak min par('min(v(xint1.xota.foldp),v(xint1.xota.foldn))') from={(nreset+12)*tclk} to={(nreset+12+nswing)*tclk}
+.meas tran ota1_source_vds_peak min par('min(v(vdda1)-v(xint1.xota.srcp),v(vdda1)-v(xint1.xota.srcn))') from={(nreset+12)*tclk} to={(nreset+12+nswing)*tclk}
 .end

@@ -1,4 +1,4 @@
-"""The datasheet's model plots: output spectra and SNDR against input amplitude."""
+"""The datasheet's model plots: output spectra, SNDR against input amplitude and the noise budget."""
 
 import argparse
 import sys
@@ -56,6 +56,25 @@ def main():
     axes.set_title("Model SNDR against input amplitude")
     figure.tight_layout()
     figure.savefig(Path(arguments.out, "sndr_vs_amplitude.png"))
+
+    sources = {"ota1_flicker": "OTA1 flicker", "ota1_thermal": "OTA1 thermal, sampled", "ktc1": "kT/C, integrator 1",
+               "quantization_and_distortion": "quantization and distortion", "ktc2": "kT/C, integrator 2",
+               "adder_and_comparator": "adder and comparator"}
+    figure, axes = plt.subplots(figsize=(6.4, 3.4), dpi=80)
+    width = 0.8 / len(sources)
+    for index, (source, label) in enumerate(sources.items()):
+        powers = [1e12 * float(curves[f"{corner}_budget_{source}"]) for corner in arguments.corners]
+        axes.bar(np.arange(len(arguments.corners)) + (index - len(sources) / 2 + 0.5) * width, powers, width,
+                 label=label)
+    # 80 dB at -6 dBFS leaves 0.08 V^2 / 1e8 for everything together
+    axes.axhline(800, color="gray", linewidth=0.6, linestyle="--", label="80 dB, all sources")
+    axes.set_xticks(np.arange(len(arguments.corners)), arguments.corners)
+    axes.set_ylabel("in-band power at the input (uV^2)")
+    axes.grid(True, axis="y", linewidth=0.3)
+    axes.legend(fontsize=7, loc="upper right")
+    axes.set_title("Model noise budget by source, 10 kHz band")
+    figure.tight_layout()
+    figure.savefig(Path(arguments.out, "noise_budget.png"))
 
 
 if __name__ == "__main__":

@@ -37,6 +37,10 @@ class Parameters:
     slew2: float = np.inf
     swing2: float = np.inf
 
+    # input branch of integrator 1: u -> u + a2 u^2 + a3 u^3, from a transistor sine transient
+    input_a2: float = 0.0
+    input_a3: float = 0.0
+
     # time that each integrator has to settle in phase 1
     phase_s: float = 385e-9
 
@@ -63,13 +67,9 @@ class Parameters:
 
     @classmethod
     def from_blocks(cls, blocks, temperature_c):
-        """Parameters from the block simulations at a corner (keys as benches/blocks.py returns them).
-
-        Cp1 is the architecture's estimate of the summing node's own capacitance, 0.4 pF a side,
-        mostly OTA1's input pair.
-        """
+        """Parameters from the block simulations at a corner (keys as benches/blocks.py returns them)."""
         return cls(
-            cp1=0.4e-12,
+            cp1=blocks["ota1_cp_f"],
             gain1=10 ** (blocks["ota1_gain_db"] / 20),
             tau1=blocks["int1_tau_s"],
             slew1=blocks["int1_slew_v_per_s"],
@@ -87,6 +87,8 @@ class Parameters:
             temperature_k=temperature_c + 273.15,
             ota1_noise_inband_v2=blocks["ota1_noise_inband_v2"],
             ota1_noise_white_v2_per_hz=blocks["ota1_noise_white_v2_per_hz"],
+            input_a2=blocks["input_a2"],
+            input_a3=blocks["input_a3"],
         )
 
     def with_mismatch(self, generator, dac_sigma, weight_sigma, offset_sigma):
@@ -102,22 +104,37 @@ class Parameters:
 
 # noise of each block, as the standard deviation of one sample
 
-def integrator1_noise(p):
-    """kT/C of Cs1 and the DAC in both phases, and OTA1's noise, referred to U.
+def ota1_referral(p):
+    """OTA1's input noise reaches U multiplied by (Cs1 + 7 Cd)/Cs1.
 
-    OTA1's noise reaches U multiplied by (Cs1 + 7 Cd + Cp)/Cs1. Its sampled thermal part is the
-    white floor over the closed loop's noise bandwidth 1/(4 tau1), and its in-band part is the
-    excess over that floor from 10 Hz to 10 kHz, spread white over the Nyquist band. Both are
-    estimates from .noise of the OTA alone.
+    Cp1 stays on the summing node in both phases, so its charge is only differenced and it does
+    not add to the factor.
+    """
+    return (p.cs1 + ELEMENTS * p.cd) / p.cs1
+
+
+def integrator1_variances(p):
+    """Variance of one sample at U from each noise source of integrator 1.
+
+    kT/C counts Cs1 and the DAC in both phases. OTA1's sampled thermal part is its white floor over
+    the closed loop's noise bandwidth 1/(4 tau1). Its in-band part is the excess over that floor
+    from 10 Hz to 10 kHz, spread white over the Nyquist band. Both come from .noise of the OTA alone.
     """
     if not p.noise:
-        return 0.0
-    kt = BOLTZMANN * p.temperature_k
-    ktc = 4 * kt * (p.cs1 + ELEMENTS * p.cd) / p.cs1**2
-    referred = (p.cs1 + ELEMENTS * p.cd + p.cp1) / p.cs1
+        return {"ktc1": 0.0, "ota1_thermal": 0.0, "ota1_flicker": 0.0}
+    referred = ota1_referral(p) ** 2
     sampled = p.ota1_noise_white_v2_per_hz / (4 * p.tau1) if p.tau1 > 0 else 0.0
     excess = max(p.ota1_noise_inband_v2 - p.ota1_noise_white_v2_per_hz * (10e3 - 10), 0.0)
-    return float(np.sqrt(ktc + referred**2 * (sampled + excess * OSR)))
+    return {
+        "ktc1": 4 * BOLTZMANN * p.temperature_k * (p.cs1 + ELEMENTS * p.cd) / p.cs1**2,
+        "ota1_thermal": referred * sampled,
+        "ota1_flicker": referred * excess * OSR,
+    }
+
+
+def integrator1_noise(p):
+    """Standard deviation of integrator 1's noise in one sample, referred to U."""
+    return float(np.sqrt(sum(integrator1_variances(p).values())))
 
 
 def integrator2_noise(p):
@@ -135,7 +152,26 @@ def adder_noise(p):
     return float(4 / p.attenuation * np.sqrt(2 * BOLTZMANN * p.temperature_k / top))
 
 
+def noise_budget(p):
+    """In-band noise power (V^2) of each source, referred to U, from the equations above.
+
+    Integrator 1's sources are white over the Nyquist band, so 1/OSR of each falls in the band.
+    Integrator 2's kT/C is first-order shaped by integrator 1 and the adder's and the comparator's
+    noise second-order shaped by the loop, which leaves pi^2/(3 OSR^3) and pi^4/(5 OSR^5).
+    """
+    budget = {name: variance / OSR for name, variance in integrator1_variances(p).items()}
+    budget["ktc2"] = integrator2_noise(p) ** 2 * np.pi**2 / (3 * OSR**3)
+    comparator = 4 / p.attenuation * p.comparator_noise if p.noise else 0.0
+    budget["adder_and_comparator"] = (adder_noise(p) ** 2 + comparator**2) * np.pi**4 / (5 * OSR**5)
+    return budget
+
+
 # blocks
+
+def input_branch(u, p):
+    """U as integrator 1's input branch hands it over, with the branch's measured HD2 and HD3."""
+    return u + p.input_a2 * u**2 + p.input_a3 * u**3
+
 
 def settle(step, tau, slew, time):
     """Output change of a one-pole amplifier with a slew limit after the given time.
@@ -247,7 +283,7 @@ def run(adder_input, integrator_input, p, seed=0):
         codes[n] = sar_quantizer(y, p, generator)
         v, pointer = dwa_dac(codes[n], pointer, p)
 
-        u = integrator_input[n] + (generator.normal(0.0, noise1) if noise1 else 0.0)
+        u = input_branch(integrator_input[n], p) + (generator.normal(0.0, noise1) if noise1 else 0.0)
         held = x1 + (generator.normal(0.0, noise2) if noise2 else 0.0)
         x1, x2 = integrator1(x1, u, v, p), integrator2(x2, held, p)
     return codes, x1s, x2s
@@ -279,9 +315,21 @@ def replay(integrator_input, codes, x1, x2, p, reload=8):
             model1[n], model2[n] = x1[n], x2[n]
             replayed[n] = False
         else:
-            model1[n] = integrator1(model1[n - 1], integrator_input[n - 1], levels[n - 1], p)
+            model1[n] = integrator1(model1[n - 1], input_branch(integrator_input[n - 1], p), levels[n - 1], p)
             model2[n] = integrator2(model2[n - 1], model1[n - 1], p)
     return model1, model2, replayed
+
+
+def rms_difference_pct(model, transistors, mask):
+    """100 RMS(model - transistors)/RMS(transistors) over the masked samples."""
+    model = np.asarray(model, dtype=float)[mask]
+    transistors = np.asarray(transistors, dtype=float)[mask]
+    if model.size == 0:
+        raise ValueError("no replayed samples")
+    reference = np.sqrt(np.mean(transistors**2))
+    if reference == 0.0:
+        raise ValueError("the transistors' integrator output is zero")
+    return float(100 * np.sqrt(np.mean((model - transistors) ** 2)) / reference)
 
 
 def rms_error_pct(model, transistors, mask):

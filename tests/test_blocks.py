@@ -180,7 +180,7 @@ def ota_files(folder):
     vin, vout = cubic_sweep(2000, 1.1, 1.2)
     rows = [f"{k:.4f} {a:.12e} {b:.12e} {a:.12e} {b:.12e}" for k, a, b in zip(vout, vin, vout)]
     write(folder, "blocks_ota_dc.txt", " v-sweep vin1 vout1 vin2 vout2\n" + "\n".join(rows) + "\n")
-    write(folder, "blocks_ota.log", "ota1_supply = 5.5e-05\nota2_supply = 1.1e-05\n")
+    write(folder, "blocks_ota.log", "ota1_supply = 5.5e-05\nota2_supply = 1.1e-05\nota1_cgg = 3.2e-13\n")
 
 
 def test_ota_figures_from_complete_files(tmp_path):
@@ -189,6 +189,7 @@ def test_ota_figures_from_complete_files(tmp_path):
     assert figures["ota1_gain_db"] == pytest.approx(20 * np.log10(5000), abs=0.01)
     assert figures["ota1_supply_a"] == pytest.approx(55e-6)
     assert figures["ota2_supply_a"] == pytest.approx(11e-6)
+    assert figures["ota1_cp_f"] == pytest.approx(0.33e-12)
     assert figures["ota1_gbw_hz"] == pytest.approx(5e7, rel=0.01)
     assert figures["ota2_swing_v"] == pytest.approx(1.1, abs=0.01)
     assert figures["ota1_noise_white_v2_per_hz"] == pytest.approx(6e-16, rel=1e-3)

@@ -1,9 +1,12 @@
+from dataclasses import replace
+
 import numpy as np
 import pytest
 
 from analysis.spectrum import sndr_hann_db
-from model.adder_modulator import (FULL_SCALE, OSR, Parameters, dwa_dac, ideal_level, integrator1, integrator1_noise,
-                                   replay, rms_error_pct, run, sar_quantizer, settle, tone)
+from model.adder_modulator import (FULL_SCALE, OSR, Parameters, dwa_dac, ideal_level, input_branch, integrator1,
+                                   integrator1_noise, noise_budget, ota1_referral, replay, rms_difference_pct,
+                                   rms_error_pct, run, sar_quantizer, settle, tone)
 
 CYCLES = 65536
 BIN = 127
@@ -177,3 +180,66 @@ def test_rms_error_in_both_directions(scale):
 def test_rms_error_refuses_an_empty_mask():
     with pytest.raises(ValueError):
         rms_error_pct(np.ones(5), np.ones(5), np.zeros(5, dtype=bool))
+
+
+# the difference figure against a run the model made with block figures of a corner (ff_hot)
+
+CORNER = Parameters(cp1=0.12e-12, gain1=1634, tau1=22e-9, slew1=13e6, swing1=1.1,
+                    gain2=1500, tau2=18e-9, slew2=8.5e6, swing2=1.08)
+
+
+def replayed_figures(p, shifted=False):
+    adder_input, integrator_input = tone(256, 0.4, 5e3 / 1.28e6)
+    codes, x1, x2 = run(adder_input, integrator_input, CORNER)
+    model1, model2, mask = replay(adder_input if shifted else integrator_input, codes, x1, x2, p)
+    return ([rms_difference_pct(model, run_x, mask) for model, run_x in ((model1, x1), (model2, x2))],
+            [rms_error_pct(model, run_x, mask) for model, run_x in ((model1, x1), (model2, x2))])
+
+
+def test_difference_separates_measured_from_ideal_and_shifted():
+    # The measured figures carry errors as large as their benches allow: 3 dB of gain, 20 % of tau and slew.
+    measured = replace(CORNER, gain1=CORNER.gain1 / 10 ** (3 / 20), gain2=CORNER.gain2 * 10 ** (3 / 20),
+                       tau1=1.2 * CORNER.tau1, slew1=0.8 * CORNER.slew1, tau2=0.8 * CORNER.tau2,
+                       slew2=1.2 * CORNER.slew2)
+    close, _ = replayed_figures(measured)
+    ideal, _ = replayed_figures(Parameters())
+    shifted, shifted_ratio = replayed_figures(CORNER, shifted=True)
+    for integrator in (0, 1):
+        assert close[integrator] < ideal[integrator] / 2
+        assert ideal[integrator] < 1
+    assert shifted[0] > 10
+    # the ratio of RMS values keeps X1 of the shifted input within its 10 % row
+    assert shifted_ratio[0] < 2
+
+
+def test_difference_of_a_scaled_copy():
+    transistors = np.sin(np.arange(100))
+    mask = np.ones(100, dtype=bool)
+    assert rms_difference_pct(0.9 * transistors, transistors, mask) == pytest.approx(10.0, rel=1e-9)
+    assert rms_difference_pct(np.roll(transistors, 1), transistors, mask) > 50
+
+
+# noise referral, budget and the input branch
+
+def test_ota1_referral_leaves_out_the_summing_node():
+    assert ota1_referral(Parameters(cp1=0.4e-12)) == pytest.approx(1.875)
+    assert ota1_referral(Parameters(cp1=0.0)) == pytest.approx(1.875)
+
+
+def test_ota1_noise_scales_with_the_referral_squared():
+    p = Parameters(noise=True, temperature_k=300.0, tau1=20e-9, ota1_noise_inband_v2=4e-10,
+                   ota1_noise_white_v2_per_hz=5e-16)
+    budget = noise_budget(p)
+    assert budget["ota1_flicker"] == pytest.approx(1.875**2 * (4e-10 - 5e-16 * (10e3 - 10)), rel=1e-9)
+    assert budget["ota1_thermal"] == pytest.approx(1.875**2 * 5e-16 / (4 * 20e-9) / OSR, rel=1e-9)
+    assert integrator1_noise(p) ** 2 / OSR == pytest.approx(budget["ktc1"] + budget["ota1_flicker"]
+                                                           + budget["ota1_thermal"], rel=1e-9)
+
+
+def test_input_branch_harmonics():
+    # a2 u^2 at amplitude A puts a2 A/2 of the tone at 2f, a3 u^3 puts a3 A^2/4 at 3f
+    amplitude, cycles = 0.4, 4096
+    u = amplitude * np.sin(2 * np.pi * 16 * np.arange(cycles) / cycles)
+    spectrum = np.abs(np.fft.rfft(input_branch(u, Parameters(input_a2=1e-3, input_a3=-2e-3)))) / (cycles / 2)
+    assert spectrum[32] / spectrum[16] == pytest.approx(1e-3 * amplitude / 2, rel=1e-3)
+    assert spectrum[48] / spectrum[16] == pytest.approx(2e-3 * amplitude**2 / 4, rel=1e-2)

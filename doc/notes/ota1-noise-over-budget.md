@@ -12,16 +12,13 @@ alone shows about 2.7 times that.
 
 The figures come from `signoff sim signoff/adder_modulator.toml model --corner C --out
 build/model/C` (schematic, with the drawn adder and comparator extracted), in
-`parameters.json` of each run. The in-band part is flicker noise of the lvt input pair
-(w=80, l=0.5, four fingers). The density is still twice the white floor at 250 to 400 kHz,
-so the band sees almost only flicker. The referral factor is (Cs1 + 7Cd + Cp)/Cs1 = 2.075 with the 0.4 pF that the
-architecture estimates for Cp, a little above the budget's 1.875.
+`parameters.json` of each run. The density is still twice the white floor at 250 to 400 kHz,
+so the band sees almost only flicker. The referral factor of 2.075 used the architecture's
+0.4 pF for Cp. Cp only moves charge around the summing node, so the right factor is
+(Cs1 + 7Cd)/Cs1 = 1.875, which the model now uses.
 
-The model gives 84.4 dB at tt with OTA1 silent and 74.9 dB with it, so OTA1 sets the SNDR.
-The sndr row still holds at every corner, with 0.49 dB to spare at ff_hot, and the stretch
-row (80 dB at tt) is missed by 5 dB.
-
-The fix is a larger input pair. Flicker power falls with gate area, so four times the area
-would give back about 6 dB, but the gate capacitance adds to Cp, which lowers beta and
-OTA1's closed-loop bandwidth. Input chopping would remove the flicker without the area. Both
-change integrator 1's settling and stability, so neither has been tried yet.
+This note first took the flicker to be the input pair's. A `.noise` run with each device's
+contribution (the ota1_noise bench) showed otherwise: at tt the folding sinks gave 87 % of the
+in-band noise and the pair 8 %. The sinks ran at l=2 with about 0.14 V of overdrive, so their gm
+was above the pair's. The fix, sinks and sources at low gm and a pair of twice the gate area,
+is in the note on OTA1's noise by device.
