@@ -48,7 +48,8 @@ pytest:
 # The whole-modulator configuration holds the three 256-cycle runs, the longest path, so it may
 # use every core; the drawn cells' configurations run beside it on one core each. On two cores
 # nproc - 2 left it one core, and its runs then queued end to end. Each log is printed whole at
-# the end, then each long bench's CPU time and comparator clocks.
+# the end, then each long bench's CPU time and comparator clocks, the SNDR rows and the model's
+# figures by noise draw.
 CORES := $(shell nproc)
 LONG_BENCHES := modulator power overload conversion
 
@@ -67,6 +68,10 @@ signoff: build
 	for bench in $(LONG_BENCHES); do \
 	  grep -H "^cpu_s\|^comparator_clocks" build/signoff/adder_modulator/spec/$$bench/*/command.log || echo "$$bench: no cpu_s line"; \
 	done; \
+	echo "== SNDR rows (row, corner, figure)"; \
+	grep "^sndr" build/signoff/adder_modulator/spec/values.csv || echo "values.csv: no sndr rows"; \
+	echo "== Model bench: SNDR of each noise draw, input-branch distortion, noise budget"; \
+	grep -H "^sndr_\|^input_\|^noise_" build/signoff/adder_modulator/spec/model/*/command.log || echo "model: no figures"; \
 	exit $$status
 
 test: setup build antenna pytest signoff

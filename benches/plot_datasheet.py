@@ -61,17 +61,18 @@ def main():
                "quantization_and_distortion": "quantization and distortion", "ktc2": "kT/C, integrator 2",
                "adder_and_comparator": "adder and comparator"}
     figure, axes = plt.subplots(figsize=(6.4, 3.4), dpi=80)
-    width = 0.8 / len(sources)
-    for index, (source, label) in enumerate(sources.items()):
-        powers = [1e12 * float(curves[f"{corner}_budget_{source}"]) for corner in arguments.corners]
-        axes.bar(np.arange(len(arguments.corners)) + (index - len(sources) / 2 + 0.5) * width, powers, width,
-                 label=label)
+    bottom = np.zeros(len(arguments.corners))
+    for source, label in sources.items():
+        powers = np.array([1e12 * float(curves[f"{corner}_budget_{source}"]) for corner in arguments.corners])
+        axes.bar(np.arange(len(arguments.corners)), powers, 0.5, bottom=bottom, label=label)
+        bottom += powers
     # 80 dB at -6 dBFS leaves 0.08 V^2 / 1e8 for everything together
     axes.axhline(800, color="gray", linewidth=0.6, linestyle="--", label="80 dB, all sources")
     axes.set_xticks(np.arange(len(arguments.corners)), arguments.corners)
     axes.set_ylabel("in-band power at the input (uV^2)")
     axes.grid(True, axis="y", linewidth=0.3)
-    axes.legend(fontsize=7, loc="upper right")
+    axes.set_ylim(0, 1250)
+    axes.legend(fontsize=7, loc="upper center", ncol=3)
     axes.set_title("Model noise budget by source, 10 kHz band")
     figure.tight_layout()
     figure.savefig(Path(arguments.out, "noise_budget.png"))

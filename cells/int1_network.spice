@@ -70,7 +70,7 @@ xcfn15 SN X1N sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 $ unit
 xcfn16 SN X1N sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 $ unit
 
 * input sampling in phase 2, return to VCM in phase 1
-xinsp inp_plate PH2 INP VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt pair, so the gate conducts at mid-rail on 1.62 V; about 300 ohm, small against the 1 kohm source
+xinsp inp_plate PH2 INP VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt pair, so the gate conducts at mid-rail on 1.62 V; 0.3 to 1 kohm at tt, up to 2.3 kohm at ss_cold near mid-rail
 xinspp inp_plate PH2B INP VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ PMOS half for inputs up to 1.3 V
 xinsn inn_plate PH2 INN VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xinsp
 xinsnp inn_plate PH2B INN VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xinspp

@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was designed, by reading it and by work
 concrete cases through it in a behavioural loop. Each finding below is a failing case of
 the plan, the fix that the design carries, and the test or run that covers it. A second
 reading of the plan added the cases S1 and S2, and a review of the first whole circuit
-added D1 to D3. A review of the drawn core added P6 to P10. A finding whose test is not built yet says which part will close it.
+added D1 to D3. A review of the model, OTA1 and the drawn core added P1 to P10. A finding whose test is not built yet says which part will close it.
 
 .. list-table::
    :header-rows: 1
@@ -84,9 +84,8 @@ added D1 to D3. A review of the drawn core added P6 to P10. A finding whose test
        integrators and clock phases only. The drawn cells' configurations run beside the
        models configuration, and ``make modulator-debug`` runs a shorter record at one corner.
      - CPU time of the modulator bench at each corner, printed as ``cpu_s`` at the end of CI:
-       5830.9 s at tt, 6122.7 s at ss_cold and 5238.3 s at ff_hot in the CI run of commit
-       01ac3ec (a second CI shared the machine), over its 20-minute budget, so it stays on the
-       pending list.
+       5943.4 s at tt, 6192.6 s at ss_cold and 5792.0 s at ff_hot in the CI run of commit
+       af93696, over its 20-minute budget, so it stays on the pending list.
    * - R10
      - The power figure missed the controller.
      - minor
@@ -139,7 +138,7 @@ added D1 to D3. A review of the drawn core added P6 to P10. A finding whose test
        switch gates move, and a weak comparator tail.
      - ``conversion`` bench with X1 and X2 at 25% FS and its common offset measured, at every
        corner and at the crossings: no wrong code. Modulator bench at ss_cold, quantizer core
-       extracted: 50.95 dB with swings of 23.77% and 12.93% FS (CI run of commit 01ac3ec).
+       extracted: 51.58 dB with swings of 24.84% and 13.04% FS (CI run of commit af93696).
    * - D2
      - A loop break with a series voltage source alone overstated the margin in Phi2, where
        the summing node sees only Cf1 and the gate.
@@ -150,7 +149,46 @@ added D1 to D3. A review of the drawn core added P6 to P10. A finding whose test
      - The 256-cycle run costs about 40 minutes of CPU at each corner.
      - minor
      - See R9.
-     - CPU time printed by the modulator bench, now 87 to 102 minutes a corner (see R9).
+     - CPU time printed by the modulator bench, now 97 to 103 minutes a corner (see R9).
+   * - P1
+     - The sndr row rested on one noise draw. At ff_hot seeds 1 to 12 gave 73.65 to 74.82 dB,
+       and two of them failed 74 dB.
+     - serious
+     - The model bench's figure is the power mean of eight noise draws, and it prints each
+       draw's figure and the lowest.
+     - ``model`` bench at every corner, rows ``sndr``, ``sndr_stretch`` and
+       ``sndr_worst_corner`` (80 dB): 81.23, 80.41 and 80.28 dB at tt, ss_cold and ff_hot,
+       lowest draw 79.63 dB (CI run of commit af93696).
+   * - P2
+     - OTA1 was three times its noise budget, and its folding sinks gave 69 % of its output
+       noise in the band.
+     - serious
+     - Sinks and output sources at low gm for the same currents (longer, larger overdrive), and
+       a pair of twice the gate area.
+     - ``ota1_noise`` bench, each device's share at every corner, with a row on the pair's
+       share (at least 40 %): 51 % at tt, sinks 34 %, in-band noise 6.1 uV against 21.8 uV.
+       Rows on the sinks' and sources' Vds with X1 at its peak, and the settling, stability,
+       start-up and tail-headroom rows at every corner.
+   * - P3
+     - The model referred OTA1's noise by (Cs1 + 7Cd + Cp1)/Cs1 with a fixed 0.4 pF.
+     - minor
+     - (Cs1 + 7Cd)/Cs1, and Cp1 from the pair's gate capacitance at the operating point
+       (191 fF at tt) for the integrator's gain error.
+     - pytest cases on the referral and the noise budget; the model bench prints both.
+   * - P4
+     - The model had no distortion, so its figure was an SNR.
+     - serious
+     - HD2 and HD3 of integrator 1's input branch from a 128-cycle transistor run at 10 kHz,
+       applied to the model's input.
+     - ``model`` bench prints them: HD3 of -86.4 dBc at ss_cold, below the floor of -90.8 to
+       -93.7 dBc elsewhere (CI run of commit af93696).
+   * - P5
+     - The agreement figure, a ratio of RMS values, scored ideal integrators as well as the
+       measured ones and an input half a period early at 1.29 %.
+     - minor
+     - The modulator bench also prints 100 RMS(model - transistors)/RMS(transistors).
+     - A pytest case in which that figure separates measured, ideal and shifted replays; the
+       CI run's figures and what they show are in the note on the model's replay.
    * - P6
      - The drawn adder breaks the antenna rule, and signoff's DRC runs no antenna rules: PH1E
        at ratio 1281, PH1 and PH2 at 455, against 400 on metal3.
@@ -184,7 +222,7 @@ added D1 to D3. A review of the drawn core added P6 to P10. A finding whose test
      - Rows requiring exactly three comparator clocks a conversion in the modulator and
        conversion benches at every corner; 24-cycle runs at each corner with the same codes at
        reltol 3e-4 and 1e-3; CPU of each long bench printed at the end of CI. Three clocks in
-       every conversion at every corner in the CI run of commit 01ac3ec. The CPU targets are
+       every conversion at every corner in the CI run of commit af93696. The CPU targets are
        on the pending list while they are missed.
    * - P10
      - The drawn comparator seemed to match worse than its schematic: 3.85 mV sigma extracted

@@ -66,73 +66,108 @@ The SNDR of a -6 dBFS tone in the band comes from the behavioural model (`model/
 parameters the model bench takes from block simulations at each corner. The model covers
 each integrator's finite gain, settling and slew with its OTA's measured swing as a clip, the
 adder's measured weights and top-plate attenuation, the comparator's offset and noise, DAC
-element and adder mismatch drawn with a fixed seed, and kT/C noise of every sampling
-capacitor. OTA1's noise is an estimate from `.noise` of the OTA alone, in its in-band part
-and its sampled wideband part. The comparator's noise is an estimate from the charge that
-one decision draws.
+element and adder mismatch drawn with a fixed seed, kT/C noise of every sampling capacitor,
+and the distortion of integrator 1's input branch. OTA1's noise is an estimate from `.noise`
+of the OTA alone, in its in-band part and its sampled wideband part, referred to the input by
+(Cs1 + 7Cd)/Cs1 = 1.875. The comparator's noise is an estimate from the charge that one
+decision draws.
 
-| corner | SNDR, -6 dBFS | peak SNDR | X1 peak over the 65,536 cycles |
-|---|---|---|---|
-| tt | 74.98 dB | 78.7 dB at -2 dBFS | 25.1 % FS |
-| ss_cold | 75.33 dB | 79.1 dB at -2 dBFS | 25.1 % FS |
-| ff_hot | 74.49 dB | 78.3 dB at -2 dBFS | 25.0 % FS |
+The figure is the power mean of eight noise draws (seeds 1 to 8) on one mismatch draw, and the
+model bench prints each draw's SNDR and the lowest. The input branch's HD2 and HD3 come from a
+128-cycle transistor run of integrator 1's network at the corner with a 10 kHz tone, the band's
+upper edge, and the model applies them to its input as a static polynomial. A harmonic that
+does not stand 6 dB above the run's numerical floor is left out, and the bench prints the
+floor as its bound. Only ss_cold shows one, an HD3 of -86.4 dBc that is almost all in
+quadrature, so it is a signal-dependent delay. It falls with frequency, so the static
+polynomial overstates it at the model's 2.48 kHz tone.
+
+| corner | SNDR, -6 dBFS, mean of 8 draws | lowest draw | input HD2 / HD3 | peak SNDR | X1 peak over the 65,536 cycles |
+|---|---|---|---|---|---|
+| tt | 81.23 dB | 80.73 dB | below -92.5 / below -92.5 dBc | 85.1 dB at -2 dBFS | 25.0 % FS |
+| ss_cold | 80.41 dB | 79.66 dB | below -93.7 / -86.4 dBc | 80.8 dB at -6 dBFS | 24.8 % FS |
+| ff_hot | 80.28 dB | 79.63 dB | below -90.8 / below -90.8 dBc | 84.0 dB at -2 dBFS | 25.1 % FS |
 
 The SNDR at -6 dBFS comes from the model bench in the sign-off run named under Every row, and
 the peak SNDR from `make model-runs` on the same parameters. Over 65,536 cycles the model's X1
-reaches 25.0 to 25.1 % FS, at the limit that the swing rows set on the 256-cycle transistor run. OTA1's
-flicker noise sets the SNDR. It is about 2.7 times the noise budget's figure (see the
-note on OTA1's noise), so the worst corner meets 74 dB with about half a decibel to spare,
-and the 80 dB stretch goal at tt is missed.
+reaches about 25 % FS, at the limit that the swing rows set on the 256-cycle transistor run.
+The 80 dB goal holds at every corner, with 0.28 dB to spare at ff_hot.
+
+The noise budget below is the model's in-band power of each source, referred to the input,
+from the same run (uV^2). Quantization and distortion is what a run without noise leaves.
+80 dB at -6 dBFS allows 800 uV^2 in all.
+
+| corner | kT/C, integrator 1 | OTA1 thermal, sampled | OTA1 flicker | quantization and distortion | integrator 2, adder, comparator | total |
+|---|---|---|---|---|---|---|
+| tt | 242.8 | 197.4 | 120.1 | 54.6 | 0.8 | 615.8 |
+| ss_cold | 221.0 | 138.1 | 116.9 | 237.2 | 0.8 | 713.9 |
+| ff_hot | 289.7 | 280.2 | 129.0 | 58.8 | 1.0 | 758.8 |
+
+OTA1 was first three times its noise budget, almost all from its folding sinks' flicker noise.
+Its sinks and output sources now run at low gm for the same currents and its pair has twice the
+gate area, so the pair gives about half of OTA1's in-band noise (see the note on OTA1's noise by
+device). OTA1's input-referred noise from 10 Hz to 10 kHz is 6.1 uV at tt (21.8 uV before).
+OTA2's noise is not in the model. It reaches the input first-order shaped, as integrator 2's
+kT/C does, and that contributes under 1 uV^2.
 
 ![Model output spectrum at each corner (model, make model-runs)](plots/model_spectrum.png)
 ![SNDR against input amplitude (model, make model-runs)](plots/sndr_vs_amplitude.png)
+![Noise budget by source at each corner (model, make model-runs)](plots/noise_budget.png)
 
 The whole modulator was simulated on transistors for 256 cycles at each corner, with the
 controller in Icarus through d_cosim and the quantizer core extracted. Its SINAD after a
 sinc3 decimator and both integrators' swings are the converts and swing rows below. The
 model's integrators, replayed with that run's own input and codes and reloaded from its
-sampled X1 and X2 every 8 cycles, give the agreement rows.
+sampled X1 and X2 every 8 cycles, give the agreement rows. Those rows compare RMS values. The
+bench also prints 100 RMS(model - transistors)/RMS(transistors), which compares sample by
+sample: 6.39 / 3.57 / 2.08 % on X1 and 18.87 / 12.62 / 5.31 % on X2 at tt / ss_cold / ff_hot in
+the CI run of commit af93696. A fit of each transistor step against the input, the DAC level
+and X1 gives at tt an input gain 1.0 % low, a DAC gain 0.62 % low and a leak of 0.39 % of X1
+a cycle, more than the block benches show, so the model's steps differ from the transistors'
+(see the note on the model's replay).
 
-![X1, X2 and codes of the 256-cycle run at tt, CI run of commit 01ac3ec, quantizer core extracted](plots/modulator_tt.png)
+![X1, X2 and codes of the 256-cycle run at tt, CI run of commit af93696, quantizer core extracted](plots/modulator_tt.png)
 
 ### Every row
 
 <!-- results: generated by doc/results_table.py from a sign-off run; do not edit -->
-Figures of the CI run of commit 01ac3ec. A blank corner is one that the row does not run at; a spread row gives
+Figures of the CI run of commit af93696. A blank corner is one that the row does not run at; a spread row gives
 the 3-sigma bounds of its samples. "schematic, core extracted" is a schematic bench whose
 passive adder and comparator are their extracted netlists.
 
 | Row | Unit | Limit | tt | ss_cold | ff_hot | Worst margin | From |
 |---|---|---|---|---|---|---|---|
 | **adder_modulator** | | | | | | | |
-| sndr | dB | at least 74 | 74.97 | 75.33 | 74.49 | 0.49 | model |
+| sndr | dB | at least 74 | 81.23 | 80.41 | 80.28 | 6.28 | model |
 | comparator_offset | mV | at most 5 |  | 3.384 |  | 1.616 | extracted |
 | adder_weight_x1 | % | at most 1 | 0.02464 | 0.000956 | 0.02911 | 0.9709 | extracted |
 | adder_weight_x2 | % | at most 1 | 0.01983 | 0.002848 | 0.02638 | 0.9736 | extracted |
 | conversion_time | ns | at most 200 |  | 106.8 |  | 93.2 | extracted |
-| settling_int1 | ns | at most 300 | 185.1 | 219.9 | 165.8 | 80.08 | schematic |
-| settling_int2 | ns | at most 300 | 131.9 | 156.3 | 146.4 | 143.7 | schematic |
-| swing_int1 | % FS | at most 25 | 22.26 | 23.77 | 24.36 | 0.635 | schematic, core extracted |
-| swing_int2 | % FS | at most 25 | 12.69 | 12.93 | 12.8 | 12.07 | schematic, core extracted |
-| power | uW | at most 360 | 164.9 |  |  | 195.1 | schematic, core extracted |
-| converts_tt | dB | at least 48 | 54.96 |  |  | 6.959 | schematic, core extracted |
-| converts | dB | at least 48 | 54.96 | 50.95 | 52.16 | 2.946 | schematic, core extracted |
-| stability_int1 | deg | at least 60 | 84.37 | 86.21 | 81.86 | 21.86 | schematic |
+| settling_int1 | ns | at most 300 | 169.2 | 205.1 | 155.6 | 94.87 | schematic |
+| settling_int2 | ns | at most 300 | 132 | 156.2 | 132.7 | 143.8 | schematic |
+| swing_int1 | % FS | at most 25 | 23.18 | 24.84 | 24.02 | 0.163 | schematic, core extracted |
+| swing_int2 | % FS | at most 25 | 12.65 | 13.04 | 12.64 | 11.96 | schematic, core extracted |
+| power | uW | at most 360 | 164.7 |  |  | 195.3 | schematic, core extracted |
+| converts_tt | dB | at least 48 | 51.52 |  |  | 3.515 | schematic, core extracted |
+| converts | dB | at least 48 | 51.52 | 51.58 | 50.63 | 2.634 | schematic, core extracted |
+| stability_int1 | deg | at least 60 | 72.25 | 70.84 | 69.7 | 9.7 | schematic |
 | stability_int2 | deg | at least 60 | 85.08 | 90.8 | 83.66 | 23.66 | schematic |
-| cm_startup | cycles | at most 64 | 5 | 0 | 5 | 59 | schematic |
-| agreement_int1 | % | at most 10 | 0.752 | 0.462 | 0.085 | 9.248 | schematic, core extracted |
-| agreement_int2 | % | at most 10 | 4.317 | 2.643 | 0.614 | 5.683 | schematic, core extracted |
+| cm_startup | cycles | at most 64 | 0 | 5 | 0 | 59 | schematic |
+| agreement_int1 | % | at most 10 | 0.689 | 0.258 | 0.13 | 9.311 | schematic, core extracted |
+| agreement_int2 | % | at most 10 | 1.967 | 0.454 | 1.506 | 8.033 | schematic, core extracted |
 | controller_bench | failures | at most 0 | 0 |  |  | 0 | logic |
 | controller_route | violations | at most 0 | 0 |  |  | 0 | logic |
 | controller_setup_slow | ns | at least 0 | 3.541 |  |  | 3.541 | logic |
 | controller_hold_slow | ns | at least 0 | 0.553 |  |  | 0.553 | logic |
 | controller_setup_fast | ns | at least 0 | 6.838 |  |  | 6.838 | logic |
 | controller_hold_fast | ns | at least 0 | 0.166 |  |  | 0.166 | logic |
-| sndr_stretch | dB | at least 80 | 74.97 |  |  | stretch, -5.03 | model |
-| tail_headroom_int1_run | V | at least 0.2 | 0.527 | 0.2428 | 0.8081 | 0.04276 | schematic |
-| tail_headroom_int1_reset | V | at least 0.2 | 0.5559 | 0.289 | 0.8532 | 0.08901 | schematic |
-| tail_headroom_int2_run | V | at least 0.2 | 0.5361 | 0.2534 | 0.8586 | 0.05337 | schematic |
-| tail_headroom_int2_reset | V | at least 0.2 | 0.5471 | 0.2636 | 0.8625 | 0.06356 | schematic |
+| sndr_stretch | dB | at least 80 | 81.23 |  |  | stretch, 1.23 | model |
+| tail_headroom_int1_run | V | at least 0.2 | 0.5638 | 0.2781 | 0.871 | 0.07806 | schematic |
+| tail_headroom_int1_reset | V | at least 0.2 | 0.5906 | 0.3294 | 0.9117 | 0.1294 | schematic |
+| tail_headroom_int2_run | V | at least 0.2 | 0.5375 | 0.2521 | 0.8569 | 0.05205 | schematic |
+| tail_headroom_int2_reset | V | at least 0.2 | 0.5471 | 0.2636 | 0.8625 | 0.06355 | schematic |
+| ota1_sink_headroom | V | at least 0.35 | 0.4022 | 0.405 | 0.4214 | 0.05223 | schematic |
+| ota1_source_headroom | V | at least 0.25 | 0.3289 | 0.2736 | 0.3745 | 0.02363 | schematic |
+| ota1_noise_from_pair | % | at least 40 | 51.21 | 52.67 | 45.65 | 5.654 | schematic |
 | ratio_dac | % | at most 0.1 | 3.356e-07 | 5.639e-07 | 2.868e-07 | 0.1 | schematic |
 | ratio_int1 | % | at most 0.1 | 3.006e-07 | 9.728e-07 | 2.688e-07 | 0.1 | schematic |
 | ratio_int2 | % | at most 0.1 | 1.353e-06 | 3.564e-06 | 8.257e-07 | 0.1 | schematic |
@@ -142,6 +177,7 @@ passive adder and comparator are their extracted netlists.
 | conversion_comparator_clocks_fewest | clocks | at least 3 | 3 | 3 | 3 | 0 | schematic, core extracted |
 | conversion_comparator_clocks_most | clocks | at most 3 | 3 | 3 | 3 | 0 | schematic, core extracted |
 | overload_recovery | cycles | at most 16 |  | 14 |  | 2 | schematic, core extracted |
+| sndr_worst_corner | dB | at least 80 | 81.23 | 80.41 | 80.28 | 0.28 | model |
 | **comparator** | | | | | | | |
 | comparator_offset | mV | at most 5 |  | 3.377 |  | 1.623 | extracted |
 | comparator_offset_range | mV | -15 to 15 |  | -9.599 / 10.66 |  | 4.336 | extracted |
@@ -161,15 +197,15 @@ under VDDA split its total by each block's own supply current, which the model b
 
 | Supply or block | uW at tt, 1.8 V | From |
 |---|---|---|
-| VDDA, all analog blocks | 136.3 | power bench, cycles 17 to 48 |
-| OTA1 with its CMFB | 107.4 | model bench, operating point |
+| VDDA, all analog blocks | 136.1 | power bench, cycles 17 to 48 |
+| OTA1 with its CMFB | 107.2 | model bench, operating point |
 | OTA2 with its CMFB | 19.1 | model bench, operating point |
 | IBIAS, 5 uA into the bias tree | 9.0 | supply times the bias current |
 | Comparator, three decisions a cycle | 1.2 | model bench, charge of one decision |
-| VDDD: controller, clock phases, switch drivers | 26.7 | power bench |
+| VDDD: controller, clock phases, switch drivers | 26.8 | power bench |
 | VREFP, VREFN, VREFPQ, VREFNQ | 1.7 | power bench |
 | VCM, VCMI and the clock buffer's supply | 0.1 | power bench |
-| Total (limit 360) | 164.9 | power bench |
+| Total (limit 360) | 164.7 | power bench |
 
 ## Model runs outside sign-off
 
@@ -178,10 +214,10 @@ parameters. Its table, `doc/model_runs.md`, is generated.
 
 | Run | Result |
 |---|---|
-| SNDR against amplitude, -80 to 0 dBFS | grows 1 dB a dB up to a peak of 78.3 to 79.1 dB at -2 dBFS; the loop is stable up to -1.5 dBFS at every corner and overloads at -1 dBFS |
-| X1's peak over 400 tone phases with 0.25 mV decision-dependent threshold errors | 25.2 % FS worst at tt and ff_hot, 25.0 % at ss_cold, median 23.6 to 23.7 %; over 25 % in 3, 0 and 5 of the 400 phases |
-| Model against a copy perturbed within its parameters' tolerance (gain 6 dB, time constants and slew 20 %, swing 5 %) | RMS error 0.03 to 0.06 % on X1 and 0.24 to 0.48 % on X2, within the 2 % that design review R6 asks |
-| 0 dBFS burst of 8 cycles, then -6 dBFS | back in order 13 cycles after the burst at tt and ff_hot and 9 at ss_cold, with X1 at 94 % FS in the burst |
+| SNDR against amplitude, -80 to 0 dBFS | grows 1 dB a dB up to a peak of 85.1 dB (tt) and 84.0 dB (ff_hot) at -2 dBFS; at ss_cold the input branch's HD3 holds the peak to 80.8 dB at -6 dBFS; the loop is stable up to -1.5 dBFS at every corner and overloads at -1 dBFS |
+| X1's peak over 400 tone phases with 0.25 mV decision-dependent threshold errors | 25.6 % FS worst at tt, 25.2 % at ss_cold and 25.3 % at ff_hot, median 23.6 to 23.7 %; over 25 % in 5, 4 and 4 of the 400 phases |
+| Model against a copy perturbed within its parameters' tolerance (gain 6 dB, time constants and slew 20 %, swing 5 %) | RMS error 0.01 to 0.02 % on X1 and 0.12 to 0.24 % on X2, within the 2 % that design review R6 asks |
+| 0 dBFS burst of 8 cycles, then -6 dBFS | back in order 13 cycles after the burst at tt and 12 at ss_cold and ff_hot, with X1 at 88 to 94 % FS in the burst |
 
 ## Quantizer core layout
 
@@ -207,17 +243,24 @@ result at the slow Liberty corner (sky130_fd_sc_hd ss_n40C_1v60) and the fast on
 
 ## Open items
 
-- The 256-cycle transistor run takes 87 to 102 minutes of CPU a corner (5238.3 s at ff_hot to
-  6122.7 s at ss_cold in the CI run of commit 01ac3ec, with a second CI sharing the machine),
+- The 256-cycle transistor run takes 97 to 103 minutes of CPU a corner (5792.0 s at ff_hot to
+  6192.6 s at ss_cold in the CI run of commit af93696),
   over the 20-minute budget of design review R9, and the whole CI does not finish on two cores
   within 7,200 s. Both are on the pending list.
-- The stretch goal of 80 dB SNDR at tt is missed: the model gives 74.97 dB there. OTA1's
-  flicker noise, about 2.7 times the noise budget's figure, sets it (see the note on OTA1's
-  noise). The binding 74 dB at the worst corner holds with 0.49 dB to spare (ff_hot).
+- The 80 dB goal holds at every corner by 0.28 dB at ff_hot and 0.41 dB at ss_cold, and single
+  noise draws go down to 79.63 dB. kT/C of integrator 1 and OTA1's sampled thermal noise are
+  now the largest parts, and the folding sinks still set most of OTA1's white floor.
+- The input transmission gates have more resistance than the 300 ohm they were sized for. A DC
+  probe of one gate gives 0.31 to 0.96 kOhm over inputs of 0.6 to 1.2 V at tt and 0.53 to
+  2.28 kOhm at ss_cold, highest at 0.9 V (see the note on the input gates). The input branch's
+  fundamental lags the PH2E fall by 4.45 ns at tt and 8.8 ns at ss_cold in its 10 kHz run, and
+  the HD3 at ss_cold is in quadrature, as a delay that changes with the input gives. Wider gates
+  have not been tried yet.
 - OTA1's noise in the model is an estimate from `.noise` of the OTA alone, and the comparator's
   noise an estimate from the charge of one decision; neither is measured in a transient run.
-- X1's swing has little margin: 24.36 % FS at ff_hot against 25 % on the 256-cycle run, and
-  over 400 tone phases the model's X1 passes 25 % FS in up to 5 phases.
+- X1's swing has little margin: 24.84 % FS at ss_cold against 25 % on the 256-cycle run (23.77 %
+  with the OTA1 of commit 01ac3ec), and over 400 tone phases the model's X1 passes 25 % FS in
+  up to 5 phases.
 - Only the quantizer core (passive adder and comparator) is drawn. The OTAs, the integrators'
   networks, the adder's drivers, the clock phases and the bias tree are simulated from their
   schematic netlists (all of them transistors), and the controller from its synthesized

@@ -28,5 +28,11 @@ of X1 a cycle, with 0.14 mV left unexplained. At ss_cold the same terms are 0.14
 that the block benches don't show. Their cause has not been found yet. X2 follows X1's error
 and adds its own.
 
-There is no row on the new figure. The figures from the CI run of this change are in the
-datasheet.
+In the CI run of commit af93696 (OTA1 with quiet sinks, quantizer core extracted) the figure
+is 6.39 / 3.57 / 2.08 % on X1 and 18.87 / 12.62 / 5.31 % on X2 at tt / ss_cold / ff_hot, against
+0.689 / 0.258 / 0.130 % and 1.967 / 0.454 / 1.506 % for the agreement rows. The same fit on
+its samples gives an input gain 1.00 % low, a DAC gain 0.62 % low and a leak of 0.39 % at tt,
+0.06 %, 0.16 % and 0.09 % at ss_cold, and 0.58 %, 0.47 % and 0.68 % at ff_hot.
+
+There is no row on the new figure yet, since the model misses these step errors at tt and
+ff_hot and a row would first need their cause.
