@@ -620,13 +620,9 @@ def comparator_figures(folder, vdd, kelvin_temperature):
 
 
 def measure(settings):
-    # input_branch takes its helpers from this module
-    from input_branch import input_branch_parameters
-
     start = cpu_seconds()
     result = {}
-    for block in (ota_parameters, integrator_parameters, adder_parameters, comparator_parameters,
-                  input_branch_parameters):
+    for block in (ota_parameters, integrator_parameters, adder_parameters, comparator_parameters):
         result.update(block(settings))
     result["cpu_s"] = cpu_seconds() - start
     return result

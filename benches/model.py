@@ -14,6 +14,7 @@ from testbench import FULL_SCALE, ROOT, environment
 
 sys.path.insert(0, str(ROOT))
 import blocks  # noqa: E402
+from input_branch import input_branch_parameters  # noqa: E402
 
 from analysis.spectrum import sndr_hann_db  # noqa: E402
 from model.adder_modulator import (CLOCK_HZ, Parameters, ideal_level, noise_budget, ota1_referral,  # noqa: E402
@@ -49,7 +50,7 @@ def error_power(sndr_db):
 def main():
     settings = environment()
     folder = Path(settings["dir"])
-    measured = blocks.measure(settings)
+    measured = {**blocks.measure(settings), **input_branch_parameters(settings)}
     parameters = corner_parameters(settings, measured)
 
     started = time.process_time()
@@ -72,8 +73,8 @@ def main():
 
     record = {name: (value.tolist() if isinstance(value, np.ndarray) else value)
               for name, value in asdict(parameters).items()}
-    (folder / "parameters.json").write_text(json.dumps({"blocks": measured, "model": record, "sndr_by_seed": by_seed,
-                                                        "noise_budget_v2": budget}, indent=1))
+    (folder / "parameters.json").write_text(json.dumps({"blocks": measured, "model": record, "sndr_db": sndr,
+                                                        "sndr_by_seed": by_seed, "noise_budget_v2": budget}, indent=1))
     np.savez(folder / "model.npz", codes=codes, x1=x1, x2=x2)
 
     for seed, value in by_seed.items():

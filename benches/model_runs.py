@@ -118,7 +118,7 @@ def main():
         p = load(path)
         bench = json.loads(Path(path).read_text())
         by_seed = list(bench["sndr_by_seed"].values())
-        mean = -10 * np.log10(np.mean(10 ** (-np.array(by_seed) / 10)))
+        mean = bench["sndr_db"]
         for source, power in bench["noise_budget_v2"].items():
             curves[f"{name}_budget_{source}"] = power
         rows, stable = amplitude_sweep(p)

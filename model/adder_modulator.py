@@ -320,8 +320,8 @@ def replay(integrator_input, codes, x1, x2, p, reload=8):
     return model1, model2, replayed
 
 
-def rms_difference_pct(model, transistors, mask):
-    """100 RMS(model - transistors)/RMS(transistors) over the masked samples."""
+def replayed_samples(model, transistors, mask):
+    """The masked samples of both records and the transistors' RMS over them."""
     model = np.asarray(model, dtype=float)[mask]
     transistors = np.asarray(transistors, dtype=float)[mask]
     if model.size == 0:
@@ -329,16 +329,16 @@ def rms_difference_pct(model, transistors, mask):
     reference = np.sqrt(np.mean(transistors**2))
     if reference == 0.0:
         raise ValueError("the transistors' integrator output is zero")
+    return model, transistors, reference
+
+
+def rms_difference_pct(model, transistors, mask):
+    """100 RMS(model - transistors)/RMS(transistors) over the masked samples."""
+    model, transistors, reference = replayed_samples(model, transistors, mask)
     return float(100 * np.sqrt(np.mean((model - transistors) ** 2)) / reference)
 
 
 def rms_error_pct(model, transistors, mask):
     """100 |RMS(model)/RMS(transistors) - 1| over the masked samples."""
-    model = np.asarray(model, dtype=float)[mask]
-    transistors = np.asarray(transistors, dtype=float)[mask]
-    if model.size == 0:
-        raise ValueError("no replayed samples")
-    reference = np.sqrt(np.mean(transistors**2))
-    if reference == 0.0:
-        raise ValueError("the transistors' integrator output is zero")
+    model, _, reference = replayed_samples(model, transistors, mask)
     return float(100 * abs(np.sqrt(np.mean(model**2)) / reference - 1))
