@@ -77,9 +77,10 @@ model bench prints each draw's SNDR and the lowest. The input branch's HD2 and H
 128-cycle transistor run of integrator 1's network at the corner with a 10 kHz tone, the band's
 upper edge, and the model applies them to its input as a static polynomial. A harmonic that
 does not stand 6 dB above the run's numerical floor is left out, and the bench prints the
-floor as its bound. Only ss_cold shows one, an HD3 of -86.4 dBc that is almost all in
-quadrature, so it is a signal-dependent delay. It falls with frequency, so the static
-polynomial overstates it at the model's 2.48 kHz tone.
+floor as its bound. Only ss_cold shows one, an HD3 of -86.4 dBc almost all in quadrature
+with the fundamental, which comes from the input gates' resistance (see Open items). A
+quadrature term is not static, and the polynomial applies its full size at the model's
+2.48 kHz tone, where a delay's share would be smaller.
 
 | corner | SNDR, -6 dBFS, mean of 8 draws | lowest draw | input HD2 / HD3 | peak SNDR | X1 peak over the 65,536 cycles |
 |---|---|---|---|---|---|
@@ -253,9 +254,10 @@ result at the slow Liberty corner (sky130_fd_sc_hd ss_n40C_1v60) and the fast on
 - The input transmission gates have more resistance than the 300 ohm they were sized for. A DC
   probe of one gate gives 0.31 to 0.96 kOhm over inputs of 0.6 to 1.2 V at tt and 0.53 to
   2.28 kOhm at ss_cold, highest at 0.9 V (see the note on the input gates). The input branch's
-  fundamental lags the PH2E fall by 4.45 ns at tt and 8.8 ns at ss_cold in its 10 kHz run, and
-  the HD3 at ss_cold is in quadrature, as a delay that changes with the input gives. Wider gates
-  have not been tried yet.
+  fundamental lags the PH2E fall by 4.45 ns at tt and 8.8 ns at ss_cold in its 10 kHz run. With
+  gates four times wider, tried in a copy, the HD3 at ss_cold falls below the -93.9 dBc floor and
+  the model gives 81.85 dB there. The design still has the narrow gates, because the wider ones
+  need the clock-phase, settling and modulator runs again.
 - OTA1's noise in the model is an estimate from `.noise` of the OTA alone, and the comparator's
   noise an estimate from the charge of one decision; neither is measured in a transient run.
 - X1's swing has little margin: 24.84 % FS at ss_cold against 25 % on the 256-cycle run (23.77 %

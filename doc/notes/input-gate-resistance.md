@@ -25,6 +25,11 @@ A DC probe of one gate with its gates at the rails (1 mV across it, input swept 
 At mid-rail on 1.62 V neither device has much overdrive, so the resistance peaks at 2.3 kOhm
 and moves by a factor of four over the input range.
 
-Wider gates would lower both the delay and its spread. They load PH2 and PH2B, which drive
-the other phase-2 switches too, and add junction capacitance on the inputs, so the change
-needs the clock-phase, settling and modulator runs again. It has not been made yet.
+A run shows that the gates cause the HD3. In a copy of the tree with the four input devices
+four times wider (nfet w=16, pfet w=32, junctions scaled alike) the model bench at ss_cold
+finds no harmonic above its -93.9 dBc floor and gives 81.85 dB, against 80.41 dB with the drawn
+gates (signoff sim of the model bench at ss_cold, schematic, both after commit 5b0841a).
+
+Wider gates also load PH2 and PH2B, which drive the other phase-2 switches, and add junction
+capacitance on the inputs, so the change needs the clock-phase, settling and modulator runs
+again. It has not been made in the design yet.
