@@ -54,7 +54,7 @@ OTA1's input-referred noise from `signoff sim signoff/adder_modulator.toml ota1_
 | ff_hot | before | 22.3 | 27.7 | 7 | 87 | 4 | 2 | 17 | 72 | 11 |
 | ff_hot | after | 6.4 | 20.2 | 46 | 32 | 12 | 10 | 27 | 55 | 17 |
 
-In the band the pair now makes about half of the noise, and the sinks a third (the fixed sinks 25 %, the CMFB sinks 9 % at tt). The white floor fell by about a quarter but is still set by the sinks, whose thermal noise per unit gm is about three times the pair's in the kit's model. Their overdrive is limited by the pair's own Vds at ff_hot (0.22 V, with the tail at 0.67 V), so a lower white floor needs more pair gm rather than quieter sinks.
+In the band the pair now makes about half of the noise, and the sinks a third (the fixed sinks 25 %, the CMFB sinks 9 % at tt). The white floor fell by about a quarter but is still set by the sinks (57 % at 10 MHz at tt). Their overdrive is limited by the pair's own Vds at ff_hot (0.22 V, with the tail at 0.67 V), so a lower white floor needs more pair gm rather than quieter sinks.
 
 The model bench (`signoff sim signoff/adder_modulator.toml model --corner C`) gives:
 
