@@ -47,11 +47,11 @@ pytest:
 
 # The whole-modulator configuration holds the three 256-cycle runs, the longest path, so it may
 # use every core; the drawn cells' configurations run beside it on one core each. On two cores
-# nproc - 2 left it one core, and its runs then queued end to end. Each log is printed whole at
-# the end, then each long bench's CPU time and comparator clocks, the SNDR rows and the model's
-# figures by noise draw.
+# nproc - 2 left it one core, and its runs then queued end to end. Its benches are listed longest
+# first, so that the 256-cycle runs start at once. Each log is printed whole at the end, then the
+# CPU time of every bench run, the comparator clocks, the SNDR rows and the model's figures by
+# noise draw.
 CORES := $(shell nproc)
-LONG_BENCHES := modulator power overload conversion
 
 signoff: build
 	@echo "== signoff/pending"; cat signoff/pending
@@ -64,10 +64,10 @@ signoff: build
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; done; \
-	echo "== CPU time and comparator clocks of the long benches"; \
-	for bench in $(LONG_BENCHES); do \
-	  grep -H "^cpu_s\|^comparator_clocks" build/signoff/adder_modulator/spec/$$bench/*/command.log || echo "$$bench: no cpu_s line"; \
-	done; \
+	echo "== CPU time of each bench run, longest first"; \
+	$(PYTHON) scripts/bench_cpu.py $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config)))) || status=1; \
+	echo "== Comparator clocks a conversion"; \
+	grep -H "^comparator_clocks" build/signoff/adder_modulator/spec/modulator/*/command.log build/signoff/adder_modulator/spec/conversion/*/command.log || echo "no comparator_clocks lines"; \
 	echo "== SNDR rows (row, corner, figure)"; \
 	grep "^sndr" build/signoff/adder_modulator/spec/values.csv || echo "values.csv: no sndr rows"; \
 	echo "== Model bench: SNDR of each noise draw, input-branch distortion, noise budget"; \

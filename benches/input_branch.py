@@ -19,8 +19,8 @@ TONE_HZ = TONE_BIN / (CYCLES * PERIOD)
 WARMUP_CYCLES = 4
 AMPLITUDE = FULL_SCALE / 2
 COMMON_MODE = 0.9
-# At reltol 1e-5 a corner takes 310 to 350 s of CPU and the floor is near -90 dBc. 1e-6 takes
-# 600 to 640 s and lowers it by about 20 dB. INPUT_BRANCH_RELTOL sets another tolerance.
+# At reltol 1e-5 a corner takes 210 to 240 s of CPU and the floor is near -93 dBc. 1e-6 took 474 s
+# at ss_cold and lowered it by 22 dB. INPUT_BRANCH_RELTOL sets another tolerance.
 RELTOL = os.environ.get("INPUT_BRANCH_RELTOL", "1e-5")
 TMAX = 20e-9
 
@@ -75,8 +75,11 @@ xnetwork vdda 0 vddd 0 inp inn vcm vcmi vrefp vrefn sp sn vcm vcm ph1 ph1b ph1e 
 
 * Trapezoidal integration, so that the trapezoid sum of the source current is exactly the charge
 * the solver moved. Gear's currents don't sum that way, and at reltol 1e-5 they gave a gain 0.45 %
-* low and an HD2 of -70 dBc that trapezoidal integration does not show.
-.options method=trap reltol={RELTOL} vntol=1e-9
+* low and an HD2 of -70 dBc that trapezoidal integration does not show. The floor follows the
+* truncation-error tolerance, so trtol and chgtol keep their defaults. KLU and device bypass
+* only make each time point cheaper. Bypass is safe here, though the long runs keep it off,
+* because ideal sources hold the summing nodes and no integrator state can drift.
+.options klu bypass=1 method=trap reltol={RELTOL} vntol=1e-9
 .save i(vsp) i(vsn) v(ph1e) v(ph2e)
 .tran 0.5n {stop:.6e} {start:.6e} {TMAX:.3e}
 

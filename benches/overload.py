@@ -5,7 +5,7 @@ import resource
 import numpy as np
 
 from testbench import (FULL_SCALE, PERIOD, SAVED, START, TONE_HZ, deck, environment, integrator_inputs, read_table,
-                       sampled, simulate)
+                       sampled, simulate, solver_options)
 
 from analysis.overload import recovery_cycles
 
@@ -18,6 +18,10 @@ LOUD, NORMAL = 0.4, 0.2
 DROP = START + (BURST + 0.15) * PERIOD
 EDGE = 2e-9
 SAVED_HERE = [*SAVED, "v(xdut.ph2e)", "v(inp)", "v(inn)"]
+# ngspice's default chgtol of 10 fC. The recovery is counted against a 25 % FS bound, far above the
+# sub-millivolt moves of X2 that keep the 256-cycle runs at 1 fC: side by side at ss_cold both gave
+# 14 cycles, at 517.4 s of CPU against 850.4 s.
+OVERLOAD_OPTIONS = solver_options(chgtol="1e-14")
 
 
 def input_sources():
@@ -36,7 +40,8 @@ def input_sources():
 def main():
     settings = environment()
     vdd = float(settings["vdd"])
-    text = deck(settings, CYCLES + 1, "cells/controller_cosim.spice", saved=SAVED_HERE, sources=input_sources())
+    text = deck(settings, CYCLES + 1, "cells/controller_cosim.spice", saved=SAVED_HERE, sources=input_sources(),
+                options=OVERLOAD_OPTIONS)
     folder = simulate(settings, text, "overload")
     table = read_table(folder / "table.txt", SAVED_HERE)
 

@@ -8,10 +8,11 @@ from testbench import PERIOD, ROOT, START, deck, environment, read_table, simula
 
 from analysis.waveforms import mean_power
 
-# The mean is taken over cycles 9 to 24 after the release, once the start-up of the loop has passed.
-# With the gate-level controller 58 cycles ran past 15 minutes; these 35 took 20.6 minutes at tt (signoff sim).
-CYCLES = 24
-FIRST, LAST = 9, 24
+# The mean is taken over cycles 9 to 16 after the release, once the start-up of the loop has passed.
+# The same run gave 164.729 uW over cycles 9 to 16 and 164.692 uW over cycles 9 to 24, which take
+# 34.5 simulated periods in place of 26.5.
+CYCLES = 16
+FIRST, LAST = 9, 16
 # every bench source but the input tone; IBIAS is fed from VDDA, so its power is in vdda's
 SOURCES = {"vdda": None, "vddd": None, "vclock": None, "vcm": 0.9, "vcmi": 0.5, "vrefp": 1.3, "vrefn": 0.5,
            "vrefpq": 1.0, "vrefnq": 0.8}

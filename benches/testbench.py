@@ -32,10 +32,20 @@ START = 10.5 * PERIOD
 # same 7-cycle run at tt, reltol 3e-4 and trtol 1 both gave three clocks and three READY pulses in
 # every conversion, at 192 s and 224 s of CPU. A 20 ns step decided the first conversion wrongly
 # (code 6 for a zero input), so the step stays at 5 ns.
+# chgtol stays at 1 fC, a tenth of ngspice's default. At the default the steps on the logic's
+# femtofarad nodes grew and a 24-cycle run took 0.70 of the CPU, but X2 moved 0.93 mV from runs at
+# 1 fC and 0.1 fC, which agreed within 0.07 mV (tt). Device bypass let X2 drift 3.3 mV in 24 cycles.
 TMAX = 5e-9
 # MODULATOR_RELTOL sets another tolerance for a debugging run (make modulator-debug RELTOL=...)
 RELTOL = os.environ.get("MODULATOR_RELTOL", "3e-4")
-OPTIONS = f"klu method=gear reltol={RELTOL} abstol=1e-10 vntol=1e-5 chgtol=1e-15"
+
+
+def solver_options(chgtol="1e-15"):
+    """The long runs' .options line, with another chgtol where a bench has shown that it may."""
+    return f"klu method=gear reltol={RELTOL} abstol=1e-10 vntol=1e-5 chgtol={chgtol}"
+
+
+OPTIONS = solver_options()
 
 PARENTS = ["cells/integrator1.spice", "cells/integrator2.spice", "cells/quantizer.spice", "cells/adder_modulator.spice"]
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
@@ -73,7 +83,7 @@ def controller(settings, name):
 
 
 def deck(settings, cycles, controller_file, controller_lines="", saved=SAVED, table="table.txt", amplitude=0.2,
-         sources=None):
+         sources=None, options=OPTIONS):
     """The deck text. amplitude is the peak of each input pin's swing, so 0.2 V is -6 dBFS.
 
     sources, when given, holds the deck lines that drive source_p and source_n in place of the tone.
@@ -121,7 +131,7 @@ cdout2 dout2 0 10f
 cdout1 dout1 0 10f
 cdout0 dout0 0 10f
 
-.options {OPTIONS}
+.options {options}
 .save {' '.join(saved)}
 .tran 1n {stop:.6e} 0 {TMAX:.3e} uic
 {run_and_write(saved, table)}"""

@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was designed, by reading it and by work
 concrete cases through it in a behavioural loop. Each finding below is a failing case of
 the plan, the fix that the design carries, and the test or run that covers it. A second
 reading of the plan added the cases S1 and S2, and a review of the first whole circuit
-added D1 to D3. A review of the model, OTA1 and the drawn core added P1 to P10. A finding whose test is not built yet says which part will close it.
+added D1 to D3. A review of the model, OTA1 and the drawn core added P1 to P10, and a review of the long runs added T1 to T3. A finding whose test is not built yet says which part will close it.
 
 .. list-table::
    :header-rows: 1
@@ -232,3 +232,32 @@ added D1 to D3. A review of the model, OTA1 and the drawn core added P1 to P10. 
      - 50 samples of each at ss_cold: 3.38 mV extracted (signoff run of the comparator) and
        2.84 mV schematic; on the same draws (schematic in the extracted order) 3.35 mV
        against 3.38 mV.
+   * - T1
+     - The 256-cycle run's time is short steps, not devices: 1,320 accepted points a cycle at a
+       median step of 23 ps, 28 % of all steps rejected, about 800 points in the conversion and
+       375 around CLK rise.
+     - serious
+     - The steps were traced to their nodes: every logic edge of the loop costs 5 to 20 points
+       and a cycle holds about a hundred of them. No solver setting kept the 256-cycle runs'
+       samples (chgtol 1e-14 moved X2, bypass let it drift), so those runs stay as they were;
+       the overload run takes chgtol 1e-14, and the comparator offset, the power bench, the
+       input-branch run and the narrow-pair fault were made cheaper.
+     - The runtime note's step table (3-cycle run at tt, every node saved) and each bench's
+       CPU printed at the end of ``make signoff``.
+   * - T2
+     - Closed-loop SINAD and swing can't judge a solver setting, because one flipped decision
+       sends two correct runs apart.
+     - serious
+     - A setting is kept only where 24-cycle runs at every corner give the same codes and
+       three comparator clocks, and 256-cycle runs at tt and ss_cold agree sample by sample
+       up to their first different code.
+     - The pairs in the runtime note. The conversion made as the controller leaves reset
+       decides on about 0.5 mV, so its branch can change with any setting.
+   * - T3
+     - The narrow-pair fault reran the model bench at every corner (about 1,700 s), and no
+       short row failed with it.
+     - minor
+     - Rows on OTA1's input-referred in-band noise, one a corner, each at what 80 dB leaves
+       OTA1 there; the fault is aimed at the ss_cold row.
+     - ``ota1_noise`` bench: 13.82 uV with the fault against 6.00 uV at ss_cold (limit 6.3 uV),
+       about 1.2 s of CPU.

@@ -133,3 +133,85 @@ two circuits over 256 cycles, so only the 24-cycle pairs above measure the gates
 whole modulator's configuration, about 1,600 s of CPU each. The clone on two cores had not
 finished after 7,200 s: its 256-cycle runs at tt and ss_cold had started 43 minutes in, after
 the comparator's samples, and the run at ff_hot had not started.
+
+## Where the short steps come from
+
+Seen: in the 12-cycle run at tt that opened this work, 1,320 accepted time points a cycle, a
+median step of 23 ps and 28 % of all steps rejected. To find which nodes set the steps we saved
+every node of a 3-cycle run at tt (the modulator deck of a signoff sim run, `.save all`, from one
+cycle after the release) and, for each accepted step, took the node whose third divided
+difference, scaled by the step cubed and by the node's tolerance (reltol times its value plus
+vntol), was largest. That is the node whose truncation error the step is nearest to. The
+blocks below own the steps in each window (accepted points a cycle):
+
+| block | CLK rise, first 30 ns | after CLK fall, first 90 ns | rest of the period |
+|---|---|---|---|
+| clock phases and SAR clock (NOR pair, gap chains, hold, go_n, CMPCLK) | 175 (127 under 20 ps) | 365 (183) | 2 |
+| adder switch drivers and SETTLED | 172 (55) | 221 (80) | 75 |
+| comparator, DATA and READY | 0 | 163 (30) | 47 |
+| controller interface (input gates, bridges, kit output buffers) | 48 (42) | 138 (122) | 0 |
+| integrator networks (DWA logic, switches) | 51 (36) | 60 (45) | 4 |
+| testbench clock buffer | 25 (9) | 12 (5) | 0 |
+| analog nodes (OTAs, integrator outputs) | 2 | 3 | 7 |
+| all | 473 | 963 | 135 |
+
+Cause: each logic edge of the loop costs 5 to 20 points, and a cycle holds about a hundred of
+them one after another. The CLK rise window is the phase generator's chain (clock inverters,
+NOR pair, gap chains, PH1E, PH1, PH2E, PH2) and the drivers and DAC gates that follow it; the
+conversion window is three rounds of SETTLED, CMPCLK, the StrongARM's regeneration (10 ns at
+tt, at 200 to 550 ps steps), SETA or SETB, the output latch, READY, the controller's bridges and
+buffers, MUP/MDN or LUP/LDN, the drivers' interlocks and the hold. The shortest steps, 3 to 5 ps,
+fall on the controller's input gates (buffers whose only load is the bridge), the DOUT and SEL
+buffers behind the 200 ps bridge ramps and the phase drivers' outputs. The analog nodes own
+almost no step: the integrators settle inside steps that the logic has already made short.
+
+Because the number of points an edge costs depends on its shape more than on its speed, slower
+edges do not help: 1 ns bridge ramps in place of 200 ps gave 30,028 time points against 29,983
+in a 6-cycle run at tt.
+
+## Levers, judged in pairs
+
+A lever is kept only where 24-cycle runs at every corner give the reference's codes and three
+comparator clocks in every conversion, and 256-cycle runs at tt and ss_cold keep X1 and X2
+within 0.5 mV of the reference up to the first different code, with agreement figures within 1.2
+times the reference's. The 24-cycle runs below are ngspice on the modulator deck of a signoff sim
+run with one setting changed (core extracted). CPU time per iteration on this machine moved by
+up to 30 % with the load, so the ratios come from runs side by side, or from Newton iterations
+where both runs evaluate the same devices at every iteration.
+
+| lever (6-cycle screen at tt, then 24 cycles) | time points | Newton iterations | CPU | codes |
+|---|---|---|---|---|
+| reference: reltol 3e-4, chgtol 1e-15 | 72,586 / 75,955 / 70,110 | 251,756 / 266,207 / 238,431 | 1 | |
+| chgtol 1e-14 (ngspice's default) | 40,832 / 42,092 / 39,273 | 177,436 / 181,337 / 165,695 | 0.70 at ff_hot side by side (425.1 s against 605.4 s); iterations 0.70 / 0.68 / 0.69 | same at tt and ss_cold; at ff_hot the first two differ (see below) |
+| chgtol 1e-13, with the pin loads below | 22,405 at tt | 116,869 at tt | iterations 0.46 | differ from the start; X1 reached 795 mV at tt |
+| device bypass, with chgtol 1e-14 and the pin loads | 40,194 at ff_hot | 161,209 at ff_hot | 0.70 at ff_hot side by side (269.8 s against 384.0 s without bypass) | same codes at ff_hot, but X2 drifted 3.34 mV and X1 0.42 mV from the run without bypass in 24 cycles |
+| bridge ramps of 1 ns | 30,028 (6 cycles) | 102,943 | 0.99 | same |
+| 10 ns step limit (with bypass) | 39,931 at tt | 169,971 at tt | 1.03 against bypass alone | differ from conversion 18 |
+| trtol 10 (with bypass) | 37,521 at tt | 161,906 at tt | 0.98 against bypass alone | differ from the start |
+| the logic's pin loads on the controller's input gates (20, 7, 30 and 25 fF), with chgtol 1e-14 | 42,122 at tt | 174,625 at tt | iterations 0.98 of chgtol 1e-14 alone | same at ss_cold; X2 moved 0.96 mV there |
+
+Three figures are given as tt / ss_cold / ff_hot. The 6-cycle screens ran side by side at tt:
+225.3 s for the reference, 172.9 s with bypass and 176.7 s with chgtol 1e-14.
+
+chgtol sets the floor of the truncation check on a capacitor's charge. A floor of 1e-15 C only
+shortens the steps on nodes that hold less than a few femtocoulombs, the logic's own nodes and
+the comparator's inside. It is still not kept for the long runs. At ss_cold, 24-cycle runs at
+chgtol 1e-16 and at reltol 1e-4 put X1 and X2 within 0.012 and 0.072 mV of the reference, and
+the run at 1e-14 within 0.062 and 0.084 mV of both, but at tt the run at 1e-14 moved X2 by
+0.93 mV from the run at 1e-16, which stayed within 0.07 mV of the reference. X1's differences
+stayed under 0.09 mV but mostly had one sign from cycle 11 on, and X2, which integrates X1,
+moved steadily with them. At 1e-13 Gear's longer
+steps held the StrongARM at its balance point: in a 1-cycle run at tt (with bypass and the pin
+loads), in the conversion that the controller makes as it leaves reset, the top plates differed
+by 0.48 mV, the comparator clocked once and never gave READY, so no bit was taken.
+
+Bypass skips a device's model while its terminal voltages stay within the tolerances. The
+integrators' samples drift under it while the codes stay the same, so it stays off in the
+long runs. The input branch's run has no integrator state and uses it (see the note on that run).
+
+The conversion that the controller makes as it leaves reset sees U, X1 and X2 all at VCM, so its
+first decision is on a top-plate difference of about 0.5 mV, near the comparator's own offset.
+Runs that differ by tenths of a millivolt there take either branch: the reference at tt and
+ff_hot starts with codes 3 3 4, at ss_cold with 5 2 4, and the chgtol 1e-14 runs start 3 3 4 at
+tt and 5 2 4 at ss_cold and ff_hot. From the third code on the codes were the same at every
+corner, with X1 within 0.45 mV after the first cycle at ff_hot and X2 within 0.74 mV.

@@ -87,4 +87,4 @@ The rows `ota1_sink_headroom` (at least 0.35 V) and `ota1_source_headroom` (at l
 
 ## The narrow-pair fault
 
-The planted fault `ota1_narrow_pair` drops a zero from the pair's width (w=16 for 160). With the quiet sinks that slip costs only about 3 dB: the model gives 78.26 dB at tt and 77.8 dB at ff_hot with it, so the 74 dB `sndr` row no longer catches it. The fault is now aimed at the `sndr_worst_corner` row (80 dB), which it fails at both corners. A forty-fold slip (w=4) would still fail `sndr`, by 0.4 dB at ff_hot.
+The planted fault `ota1_narrow_pair` drops a zero from the pair's width (w=16 for 160). With the quiet sinks that slip costs only about 3 dB: the model gives 78.26 dB at tt and 77.8 dB at ff_hot with it, so the 74 dB `sndr` row no longer catches it. It was then aimed at the `sndr_worst_corner` row (80 dB), which it failed at both corners, and later at the much cheaper `ota1_inband_noise_ss_cold` row (see the note on OTA1's in-band noise rows). A forty-fold slip (w=4) would still fail `sndr`, by 0.4 dB at ff_hot.
