@@ -47,10 +47,9 @@ pytest:
 
 # The whole-modulator configuration holds the three 256-cycle runs, the longest path, so it may
 # use every core; the drawn cells' configurations run beside it on one core each. On two cores
-# nproc - 2 left it one core, and its runs then queued end to end. Its benches are listed longest
-# first, so that the 256-cycle runs start at once. Each log is printed whole at the end, then the
-# CPU time of every bench run, the comparator clocks, the SNDR rows and the model's figures by
-# noise draw.
+# nproc - 2 left it one core, and its runs then queued end to end. Each log is printed whole at
+# the end, then the time of every bench run, the comparator clocks, the SNDR rows and the model's
+# figures by noise draw.
 CORES := $(shell nproc)
 
 signoff: build

@@ -130,7 +130,8 @@ Icarus Verilog, Yosys and the SKY130 kit under `PDK_ROOT`. Only a run whose last
                      # (doc/model_runs.md and the datasheet's model plots)
     make layout      # the drawn cells' GDS in build/layout
     make test        # set-up, pytest, builds the controller netlist, and signoff run on
-                     # each configuration in signoff/ (what .ci/run calls)
+                     # each configuration in signoff/ (what .ci/run calls); it ends with the
+                     # time of every bench at every corner, longest first
 
 ## Layout of the project
 

@@ -215,3 +215,31 @@ Runs that differ by tenths of a millivolt there take either branch: the referenc
 ff_hot starts with codes 3 3 4, at ss_cold with 5 2 4, and the chgtol 1e-14 runs start 3 3 4 at
 tt and 5 2 4 at ss_cold and ff_hot. From the third code on the codes were the same at every
 corner, with X1 within 0.45 mV after the first cycle at ff_hot and X2 within 0.74 mV.
+
+## The other long benches
+
+| bench | change | figure before and after | CPU before and after |
+|---|---|---|---|
+| comparator offset, 50 samples at ss_cold in two configurations | a 13-clock successive-approximation search in place of a 300-clock ramp (note on the offset search) | sigma 3.377 and 3.381 mV on the same seeds | 29.1 and 1.67 s a sample |
+| power at tt | mean over cycles 9 to 16 in place of 9 to 24, so 26.5 simulated periods in place of 34.5 | 164.692 and 164.729 uW, both from the run at chgtol 1e-15 | 2447.1 s for the old bench in a run beside the others |
+| overload recovery at ss_cold | chgtol 1e-14 | 14 and 14 cycles | 850.4 and 517.4 s, side by side |
+| input-branch run of the model bench | KLU and device bypass (note on the input-branch run) | HD3 at ss_cold -86.4 and -85.2 dBc, -85.4 dBc at reltol 1e-6 | 331.3 and 238.1 s side by side at tt |
+| narrow-pair fault | aimed at `ota1_inband_noise_ss_cold`, one ota1_noise run, in place of `sndr_worst_corner`, the model bench at every corner | fails by 7.5 uV | about 1,700 s and 1.2 s |
+
+The power bench stays at chgtol 1e-15. A run at 1e-14 (beside the one above) gave 161.191 uW,
+with the digital supply at 23.544 uW in place of 26.753 uW, and the digital supply moved by
+1.1 uW between windows of the same run where it moved by 0.15 uW at 1e-15. The logic's supply
+charge sits on femtofarad nodes, which is where chgtol acts. The model bench's own comparator
+run is still the 300-clock ramp, because it also takes the supply charge of late ramp cycles.
+
+## The CI's schedule
+
+signoff starts a configuration's benches in the order of the rows that first use them, and the
+locked rows come first, so the order of the `[[bench]]` entries does not change it. In the CI
+run of commit 5c2d134, with six cores, the model bench started first, then the comparator's
+samples, the adder weights, the conversion and settling benches, and the 256-cycle runs about
+3 to 5 minutes after the start of the configuration. The project can't reorder the locked rows,
+so that stays on the pending list. `make signoff` ends with the time of every bench at every
+corner, longest first (`scripts/bench_cpu.py`). Command benches report their simulators' CPU
+(`cpu_s`). Plain decks report ngspice's elapsed time, and decks with a control block, which
+print no time, are timed from the deck file to the log.
