@@ -84,8 +84,8 @@ added D1 to D3. A review of the model, OTA1 and the drawn core added P1 to P10, 
        integrators and clock phases only. The drawn cells' configurations run beside the
        models configuration, and ``make modulator-debug`` runs a shorter record at one corner.
      - CPU time of the modulator bench at each corner, printed as ``cpu_s`` at the end of CI:
-       5943.4 s at tt, 6192.6 s at ss_cold and 5792.0 s at ff_hot in the CI run of commit
-       af93696, over its 20-minute budget, so it stays on the pending list.
+       5251.7 s at tt, 5395.3 s at ss_cold and 4802.7 s at ff_hot in the CI run of commit
+       0e2c927, over its 20-minute budget, so it stays on the pending list.
    * - R10
      - The power figure missed the controller.
      - minor
@@ -149,7 +149,7 @@ added D1 to D3. A review of the model, OTA1 and the drawn core added P1 to P10, 
      - The 256-cycle run costs about 40 minutes of CPU at each corner.
      - minor
      - See R9.
-     - CPU time printed by the modulator bench, now 97 to 103 minutes a corner (see R9).
+     - CPU time printed by the modulator bench, now 80 to 90 minutes a corner (see R9).
    * - P1
      - The sndr row rested on one noise draw. At ff_hot seeds 1 to 12 gave 73.65 to 74.82 dB,
        and two of them failed 74 dB.
@@ -157,8 +157,8 @@ added D1 to D3. A review of the model, OTA1 and the drawn core added P1 to P10, 
      - The model bench's figure is the power mean of eight noise draws, and it prints each
        draw's figure and the lowest.
      - ``model`` bench at every corner, rows ``sndr``, ``sndr_stretch`` and
-       ``sndr_worst_corner`` (80 dB): 81.23, 80.41 and 80.28 dB at tt, ss_cold and ff_hot,
-       lowest draw 79.63 dB (CI run of commit af93696).
+       ``sndr_worst_corner`` (80 dB): 81.23, 80.07 and 80.28 dB at tt, ss_cold and ff_hot,
+       lowest draw 79.48 dB (CI run of commit 0e2c927).
    * - P2
      - OTA1 was three times its noise budget, and its folding sinks gave 69 % of its output
        noise in the band.
@@ -180,8 +180,8 @@ added D1 to D3. A review of the model, OTA1 and the drawn core added P1 to P10, 
      - serious
      - HD2 and HD3 of integrator 1's input branch from a 128-cycle transistor run at 10 kHz,
        applied to the model's input.
-     - ``model`` bench prints them: HD3 of -86.4 dBc at ss_cold, below the floor of -90.8 to
-       -93.7 dBc elsewhere (CI run of commit af93696).
+     - ``model`` bench prints them: HD3 of -85.2 dBc at ss_cold, below the floor of -92.8 to
+       -94.8 dBc elsewhere (CI run of commit 0e2c927).
    * - P5
      - The agreement figure, a ratio of RMS values, scored ideal integrators as well as the
        measured ones and an input half a period early at 1.29 %.
@@ -222,7 +222,7 @@ added D1 to D3. A review of the model, OTA1 and the drawn core added P1 to P10, 
      - Rows requiring exactly three comparator clocks a conversion in the modulator and
        conversion benches at every corner; 24-cycle runs at each corner with the same codes at
        reltol 3e-4 and 1e-3; CPU of each long bench printed at the end of CI. Three clocks in
-       every conversion at every corner in the CI run of commit af93696. The CPU targets are
+       every conversion at every corner in the CI run of commit 0e2c927. The CPU targets are
        on the pending list while they are missed.
    * - P10
      - The drawn comparator seemed to match worse than its schematic: 3.85 mV sigma extracted
@@ -260,4 +260,5 @@ added D1 to D3. A review of the model, OTA1 and the drawn core added P1 to P10, 
      - Rows on OTA1's input-referred in-band noise, one a corner, each at what 80 dB leaves
        OTA1 there; the fault is aimed at the ss_cold row.
      - ``ota1_noise`` bench: 13.82 uV with the fault against 6.00 uV at ss_cold (limit 6.3 uV),
-       about 1.2 s of CPU.
+       about 1.2 s of CPU; in the CI run of commit 0e2c927 the fault failed that row at
+       13.82 uV.

@@ -41,8 +41,12 @@ Both benches ran with `signoff sim signoff/comparator.toml comparator_offset --c
 
 Sample by sample, the search reads 0.219 mV lower on average (sigma 0.062 mV). The difference ranges from -0.107 mV to -0.342 mV, and the largest is at sample 14. The sigma is unchanged to within 0.004 mV. The mean and both 3-sigma bounds move down by about 0.2 mV, because the ramp's lead above the trip point is gone.
 
-The models configuration (`signoff sim signoff/adder_modulator.toml comparator_offset --corner ss_cold --samples 50`) gives a sigma of 3.377 mV with the search at 1.62 s of CPU a sample. That configuration simulates the kit buffer from its schematic, and its samples differ from the comparator configuration's by at most 0.10 mV.
+The whole-modulator configuration (`signoff sim signoff/adder_modulator.toml comparator_offset --corner ss_cold --samples 50`) gives a sigma of 3.377 mV with the search at 1.62 s of CPU a sample. That configuration simulates the kit buffer from its schematic, and its samples differ from the comparator configuration's by at most 0.10 mV.
 
 ## What was not run
 
-The rows exist only at ss_cold, and tt and ff_hot were not run with the search. The schematic was not run. The 300-clock ramp was not run in the models configuration. Neither configuration was run in full with `signoff run`. Only this bench was simulated. The band was measured on samples 1, 2 and 14 only. The model's own comparator deck (the comparator offset in the block parameters) still uses the 300-clock ramp.
+The rows exist only at ss_cold, and tt and ff_hot were not run with the search. The schematic was not run. The 300-clock ramp was not run in the whole-modulator configuration. Only this bench was simulated. The band was measured on samples 1, 2 and 14 only. The model's own comparator deck (the comparator offset in the block parameters) still uses the 300-clock ramp.
+
+## In CI
+
+Both configurations ran in full with `signoff run` in the CI run of commit 0e2c927, with SIGNOFF PASS: the comparator's row gives a sigma of 3.381 mV and 3-sigma bounds of -9.83 and 10.46 mV, the whole-modulator configuration's 3.377 mV, and the 50 samples took 168.5 s and 180.6 s of ngspice's elapsed time.

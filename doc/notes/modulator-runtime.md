@@ -189,8 +189,11 @@ where both runs evaluate the same devices at every iteration.
 | 10 ns step limit (with bypass) | 39,931 at tt | 169,971 at tt | 1.03 against bypass alone | differ from conversion 18 |
 | trtol 10 (with bypass) | 37,521 at tt | 161,906 at tt | 0.98 against bypass alone | differ from the start |
 | the logic's pin loads on the controller's input gates (20, 7, 30 and 25 fF), with chgtol 1e-14 | 42,122 at tt | 174,625 at tt | iterations 0.98 of chgtol 1e-14 alone | same at ss_cold; X2 moved 0.96 mV there |
+| Gear of order up to 3 and 4 (`maxord`; 6 cycles at tt, ngspice on copies of one signoff sim run's deck, one core each, side by side with the reference) | 21,630 and 21,635 against 21,641 | 102,854 and 103,116 against 102,449 | 1.08 and 0.98 (316.5 s and 285.8 s against 292.1 s) | same; X1 within 0.27 mV and X2 within 0.20 mV of the reference at every point after 2 us |
+| abstol 1e-9 in place of 1e-10 (6 cycles at tt, beside its own reference run on copies of the same deck) | 20,516 against 21,641 | 96,854 against 102,449 | 0.94 (234.1 s against 249.0 s) | the first four after release 0 7 7 0 against 4 3 3 4, then the same; X2 3.07 mV apart at the end |
 
-Three figures are given as tt / ss_cold / ff_hot. The 6-cycle screens ran side by side at tt:
+Three figures are given as tt / ss_cold / ff_hot. A higher Gear order left the number of time
+points within 11 of the reference's in 6 cycles; ngspice's order per step was not read. The 6-cycle screens ran side by side at tt:
 225.3 s for the reference, 172.9 s with bypass and 176.7 s with chgtol 1e-14.
 
 chgtol sets the floor of the truncation check on a capacitor's charge. A floor of 1e-15 C only
@@ -236,10 +239,45 @@ run is still the 300-clock ramp, because it also takes the supply charge of late
 
 signoff starts a configuration's benches in the order of the rows that first use them, and the
 locked rows come first, so the order of the `[[bench]]` entries does not change it. In the CI
-run of commit 5c2d134, with six cores, the model bench started first, then the comparator's
-samples, the adder weights, the conversion and settling benches, and the 256-cycle runs about
-3 to 5 minutes after the start of the configuration. The project can't reorder the locked rows,
-so that stays on the pending list. `make signoff` ends with the time of every bench at every
-corner, longest first (`scripts/bench_cpu.py`). Command benches report their simulators' CPU
-(`cpu_s`). Plain decks report ngspice's elapsed time, and decks with a control block, which
-print no time, are timed from the deck file to the log.
+run of commit 0e2c927 on six cores, the model bench started first, then the comparator's
+samples, the adder weights, the conversion and settling benches, and the three 256-cycle runs
+3, 4 and 7 minutes after `.ci/run` started. On two cores the first two 256-cycle runs started
+23 and 24 minutes in, and the third only when one of them ended. The project can't reorder
+the locked rows, so that stays on the pending list. `make signoff` ends with the time of every
+bench at every corner, longest first (`scripts/bench_cpu.py`). Command benches report their
+simulators' CPU (`cpu_s`). Plain decks report ngspice's elapsed time, and decks with a control
+block, which print no time, are timed from the deck file to the log. The controller's bench and
+flow print no CPU time, and the folders of the faults' own sign-off runs hold signoff's log,
+not a bench's, so the list shows them as n/a.
+
+## The CI run of commit 0e2c927
+
+`.ci/run` in a clean clone under `taskset -c 2-7` (six cores), with an empty HOME, while a
+second clean clone ran the same CI under `taskset -c 0,1`. Every configuration ended with
+SIGNOFF PASS. CPU of each bench, against the CI run of commit af93696 (also six cores, beside
+other work on the remaining two):
+
+| bench | af93696 | 0e2c927 | what changed |
+|---|---|---|---|
+| modulator, 256 cycles, tt / ss_cold / ff_hot | 5943.4 / 6192.6 / 5792.0 s | 5251.7 / 5395.3 / 4802.7 s | nothing in the bench; the same figures, so the load |
+| power, tt | 2745.2 s | 1622.2 s | cycles 9 to 16 in place of 9 to 24 |
+| overload, ss_cold | 969.7 s | 490.5 s | chgtol 1e-14 |
+| model, each corner | about 570 s | 445.7 to 451.0 s | KLU and bypass in the input-branch run |
+| conversion, each corner | 347.3 to 421.0 s | 317.0 to 378.7 s | nothing in the bench |
+| comparator offset, 50 samples, whole-modulator and comparator configurations | about 1,600 s each | 180.6 and 168.5 s | the 13-clock search |
+| narrow-pair fault | about 1,700 s (model bench at every corner) | 0.4 s (ota1_noise at ss_cold) | aimed at the OTA1 noise row |
+| adder weights, 21 samples at tt, passive-adder configuration | not listed | 741.8 s | nothing |
+| whole `.ci/run`, user and system | 32,041 s | 22,630 s | |
+| whole `.ci/run`, wall | 8130 s | 6055 s | |
+
+The whole-modulator configuration's spec check took 5850 s of wall time, bound by the
+256-cycle run at ss_cold. The 256-cycle runs are 15,450 s of the 22,630 s, so the CPU target of
+10,000 s needs them under about 940 s each while the rest stays as it is.
+
+The clone under `taskset -c 0,1` ended with SIGNOFF PASS in every configuration and the same
+values, after 11,857 s of wall time and 23,011 s of CPU (user 22,894.2 s, system 117.1 s). For
+its first 101 minutes the other six cores ran the six-core clone, then the model runs and the
+6-cycle screens above. Its 256-cycle runs at tt and ss_cold started 23 and 24 minutes in and
+took 5109.5 and 5587.6 s of CPU; the one at ff_hot started 111 minutes in, when the first of
+them ended, and took 4919.4 s. With two cores the wall time is about half of the whole CPU, so
+6,000 s on two cores needs the whole CI under about 12,000 s of CPU.
