@@ -106,22 +106,16 @@ passive adder and comparator are their extracted netlists.
 | top_plate_difference | mV | at most 0.2 | 0.02138 | 0.006819 | 0.06633 | 0.1337 | extracted |
 <!-- end of results -->
 
-In that run all three configurations ended with SIGNOFF PASS. `make test` ends with the CPU
-time of every bench at every corner, longest first. The whole-modulator bench, the longest,
-took 5251.7 s of CPU at tt, 5395.3 s at ss_cold and 4802.7 s at ff_hot, over the 20-minute
-budget of design review R9 and the 2,400 s target, so it stays on the pending list. Its deck
-and settings are those of the CI run of commit af93696 (5943.4, 6192.6 and 5792.0 s), and it
-gave the same figures, so the difference is the machine's load. The power bench took 1622.2 s
-(2745.2 s before it averaged over 8 cycles in place of 16), the overload bench 490.5 s (969.7
-s), the model bench 446 to 451 s a corner (about 570 s), the conversion bench 317.0 to 378.7 s,
-and the comparator offset's 50 samples 180.6 s and 168.5 s in the two configurations that run
-them (about 1,600 s each). The whole of `.ci/run` on a clean clone took 6055 s of wall time
-and 22,630 s of CPU on six cores (`taskset -c 2-7`, CI run of commit 0e2c927), against 8130 s
-and 32,041 s for commit af93696, while a second clean clone ran the same CI on the other two
-cores. That clone (`taskset -c 0,1`) also ended with SIGNOFF PASS in every configuration, with
-the same figures, after 11,857 s of wall time and 23,011 s of CPU: over CI's 7,200 s and the
-6,000 s target of design review P9. On two cores the wall time is about half the whole CPU, so
-the 256-cycle runs' cost bounds it; both targets are on the pending list.
+In that run all three configurations ended with SIGNOFF PASS, and `make test` ended with the
+CPU time of every bench at every corner, longest first. The longest bench, the 256-cycle
+whole-modulator run, took 5251.7 s of CPU at tt, 5395.3 s at ss_cold and 4802.7 s at ff_hot,
+over the 20-minute budget of design review R9 and the 2,400 s target. The whole of `.ci/run`
+on a clean clone took 6055 s of wall time and 22,630 s of CPU on six cores (`taskset -c 2-7`),
+against 8130 s and 32,041 s for commit af93696. A second clean clone on the other two cores
+(`taskset -c 0,1`) also passed, with the same figures, after 11,857 s of wall time and
+23,011 s of CPU, over CI's 7,200 s and the 6,000 s target of design review P9. These targets
+are on the pending list; each bench's CPU before and after is in the note on the
+whole-modulator run.
 
 ## Tools and commands
 

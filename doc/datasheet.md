@@ -253,14 +253,15 @@ result at the slow Liberty corner (sky130_fd_sc_hd ss_n40C_1v60) and the fast on
 - The 256-cycle transistor run takes 80 to 90 minutes of CPU a corner (4802.7 s at ff_hot to
   5395.3 s at ss_cold in the CI run of commit 0e2c927), over the 20-minute budget of design
   review R9 and the 2,400 s target. Its time is in short steps at about a hundred logic edges a
-  cycle, and no solver setting that cut them kept the integrators' samples (see the note on the
-  whole-modulator run). The whole CI takes 22,630 s of CPU against a target of 10,000 s, and
-  11,857 s of wall time on two cores (`taskset -c 0,1`), over CI's 7,200 s. All are on the pending list.
+  cycle, and no solver setting that cut them kept both the codes and the integrators' samples
+  (see the note on the whole-modulator run). The whole CI takes 22,630 s of CPU against a
+  target of 10,000 s, and 11,857 s of wall time on two cores (`taskset -c 0,1`), over CI's
+  7,200 s. All are on the pending list.
 - The 80 dB goal holds at every corner by 0.07 dB at ss_cold and 0.28 dB at ff_hot, and single
-  noise draws go down to 79.48 dB. At ss_cold the model run without noise leaves
-  307 uV^2 in the band, against 55 and 59 uV^2 at tt and ff_hot, where no input harmonic is
-  resolved. kT/C of integrator 1 and OTA1's sampled thermal noise are
-  now the largest parts, and the folding sinks still set most of OTA1's white floor.
+  noise draws go down to 79.48 dB. At ss_cold the model run without noise leaves 307 uV^2 in
+  the band, the largest part there, against 55 and 59 uV^2 at tt and ff_hot, where no input
+  harmonic is resolved. At tt and ff_hot kT/C of integrator 1 and OTA1's sampled thermal noise
+  are the largest parts, and the folding sinks still set most of OTA1's white floor.
 - The input transmission gates have more resistance than the 300 ohm they were sized for. A DC
   probe of one gate gives 0.31 to 0.96 kOhm over inputs of 0.6 to 1.2 V at tt and 0.53 to
   2.28 kOhm at ss_cold, highest at 0.9 V (see the note on the input gates). The input branch's

@@ -192,9 +192,10 @@ where both runs evaluate the same devices at every iteration.
 | Gear of order up to 3 and 4 (`maxord`; 6 cycles at tt, ngspice on copies of one signoff sim run's deck, one core each, side by side with the reference) | 21,630 and 21,635 against 21,641 | 102,854 and 103,116 against 102,449 | 1.08 and 0.98 (316.5 s and 285.8 s against 292.1 s) | same; X1 within 0.27 mV and X2 within 0.20 mV of the reference at every point after 2 us |
 | abstol 1e-9 in place of 1e-10 (6 cycles at tt, beside its own reference run on copies of the same deck) | 20,516 against 21,641 | 96,854 against 102,449 | 0.94 (234.1 s against 249.0 s) | the first four after release 0 7 7 0 against 4 3 3 4, then the same; X2 3.07 mV apart at the end |
 
-Three figures are given as tt / ss_cold / ff_hot. A higher Gear order left the number of time
-points within 11 of the reference's in 6 cycles; ngspice's order per step was not read. The 6-cycle screens ran side by side at tt:
-225.3 s for the reference, 172.9 s with bypass and 176.7 s with chgtol 1e-14.
+Three figures are given as tt / ss_cold / ff_hot. The 6-cycle screens of bypass and chgtol
+ran side by side at tt: 225.3 s for the reference, 172.9 s with bypass and 176.7 s with chgtol
+1e-14. A higher Gear order left the number of time points within 11 of the reference's in 6
+cycles; ngspice's order at each step was not read.
 
 chgtol sets the floor of the truncation check on a capacitor's charge. A floor of 1e-15 C only
 shortens the steps on nodes that hold less than a few femtocoulombs, the logic's own nodes and
@@ -224,7 +225,7 @@ corner, with X1 within 0.45 mV after the first cycle at ff_hot and X2 within 0.7
 | bench | change | figure before and after | CPU before and after |
 |---|---|---|---|
 | comparator offset, 50 samples at ss_cold in two configurations | a 13-clock successive-approximation search in place of a 300-clock ramp (note on the offset search) | sigma 3.377 and 3.381 mV on the same seeds | 29.1 and 1.67 s a sample |
-| power at tt | mean over cycles 9 to 16 in place of 9 to 24, so 26.5 simulated periods in place of 34.5 | 164.692 and 164.729 uW, both from the run at chgtol 1e-15 | 2447.1 s for the old bench in a run beside the others |
+| power at tt | mean over cycles 9 to 16 in place of 9 to 24, so 26.5 simulated periods in place of 34.5 | 164.692 and 164.729 uW, both from the run at chgtol 1e-15 | 2447.1 s for the old bench beside the others; in CI 2745.2 s (commit af93696) and 1622.2 s (commit 0e2c927) |
 | overload recovery at ss_cold | chgtol 1e-14 | 14 and 14 cycles | 850.4 and 517.4 s, side by side |
 | input-branch run of the model bench | KLU and device bypass (note on the input-branch run) | HD3 at ss_cold -86.4 and -85.2 dBc, -85.4 dBc at reltol 1e-6 | 331.3 and 238.1 s side by side at tt |
 | narrow-pair fault | aimed at `ota1_inband_noise_ss_cold`, one ota1_noise run, in place of `sndr_worst_corner`, the model bench at every corner | fails by 7.5 uV | about 1,700 s and 1.2 s |
