@@ -18,8 +18,9 @@ BOLTZMANN = 1.380649e-23
 # OTA loads a side. OTA2 sees one adder unit, Cf2 (1 - beta) with beta near 0.45, and its own wiring.
 OTA1_LOAD = 1.65e-12
 OTA2_LOAD = 0.26e-12
-# wire load of each summing node, as in integrator 1
-SUMMING_WIRE = 10e-15
+# Cp1 is read from the input admittance at 1 MHz, where it is flat up to the OTA's poles. Below
+# 100 kHz the open-loop output swings far, and the folding nodes carry it back to the gates.
+CP_FREQUENCY = 1e6
 NOISE_BAND = (10.0, 10e3)
 WHITE_BAND = (1e6, 20e6)
 
@@ -194,6 +195,18 @@ def swing(output, gain, drop_db=20.0):
     return min(-negative, positive)
 
 
+def input_capacitance(frequency, admittance, at):
+    """Capacitance of one OTA input (gate, its wiring and the Miller part) from its AC admittance, at one frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    if not frequency[0] <= at <= frequency[-1]:
+        raise SimulationOutputError(f"the AC sweep does not reach {at:g} Hz")
+    susceptance = np.interp(np.log(at), np.log(frequency), np.imag(admittance))
+    capacitance = susceptance / (2 * np.pi * at)
+    if not capacitance > 0:
+        raise SimulationOutputError(f"the input admittance at {at:g} Hz is not capacitive")
+    return float(capacitance)
+
+
 def sweep_gain(vin, vout):
     """Small-signal gain along a DC sweep, both vectors differentiated against the sweep index."""
     return np.gradient(np.asarray(vout, dtype=float)) / np.gradient(np.asarray(vin, dtype=float))
@@ -289,7 +302,8 @@ vswing swing 0 dc 0
 .subckt openloop inp inn outp outn vcmi drive swing
 eap ap vcmi drive 0 0.5
 ean an vcmi drive 0 -0.5
-cip inp ap 1
+cip inps ap 1
+vsense inps inp 0
 cin inn an 1
 lfp outp fp 1g
 vsp fp sp 0.4
@@ -330,8 +344,7 @@ option numdgt=9
 op
 let ota1_supply = -i(vdda1)
 let ota2_supply = -i(vdda2)
-let ota1_cgg = @m.xota1.xinp.msky130_fd_pr__pfet_01v8_lvt[cgg]
-print ota1_supply ota2_supply ota1_cgg
+print ota1_supply ota2_supply
 let shift1 = v(vcm) - v(xota1.vbn)
 let shift2 = v(vcm) - v(xota2.vbn)
 alter @v.xbleed1.vsh[dc] = shift1
@@ -340,7 +353,8 @@ alter @v.xbleed2.vsh[dc] = shift2
 ac dec 20 10 1g
 let gain1 = (v(out1p) - v(out1n)) / (v(in1p) - v(in1n))
 let gain2 = (v(out2p) - v(out2n)) / (v(in2p) - v(in2n))
-wrdata blocks_ota_ac.txt gain1 gain2
+let input1 = v.xloop1.vsense#branch / v(in1p)
+wrdata blocks_ota_ac.txt gain1 gain2 input1
 
 noise v(out1p, out1n) vdrive dec 20 1 100meg
 setplot noise1
@@ -363,20 +377,21 @@ def ota_parameters(settings):
 
 def ota_figures(folder):
     folder = Path(folder)
-    ac = read_complex_table(folder / "blocks_ota_ac.txt", ["gain1", "gain2"])
+    ac = read_complex_table(folder / "blocks_ota_ac.txt", ["gain1", "gain2", "input1"])
     noise = columns(folder / "blocks_ota_noise.txt", ["frequency", "inoise_spectrum"])
     dc = columns(folder / "blocks_ota_dc.txt", ["vin1", "vout1", "vin2", "vout2"])
 
-    printed = printed_values(folder / "blocks_ota.log", ["ota1_supply", "ota2_supply", "ota1_cgg"])
+    printed = printed_values(folder / "blocks_ota.log", ["ota1_supply", "ota2_supply"])
     result = {f"ota{number}_supply_a": printed[f"ota{number}_supply"] for number in (1, 2)}
-    # Cp1, a side: one input device's gate at the operating point and the summing node's wire
-    result["ota1_cp_f"] = printed["ota1_cgg"] + SUMMING_WIRE
+    result["ota1_cp_f"] = input_capacitance(ac["frequency"], ac["input1"], CP_FREQUENCY)
     for number in (1, 2):
         gain = ac[f"gain{number}"]
         result[f"ota{number}_gain_db"] = float(20 * np.log10(np.abs(gain[0])))
         result[f"ota{number}_gbw_hz"] = unity_gain_frequency(ac["frequency"], gain)
         # The swing is the differential output at which the DC gain is 20 dB below its value at zero output.
-        result[f"ota{number}_swing_v"] = swing(dc[f"vout{number}"], sweep_gain(dc[f"vin{number}"], dc[f"vout{number}"]))
+        gain = sweep_gain(dc[f"vin{number}"], dc[f"vout{number}"])
+        result[f"ota{number}_swing_v"] = swing(dc[f"vout{number}"], gain)
+        result[f"ota{number}_swing_1db_v"] = swing(dc[f"vout{number}"], gain, drop_db=1.0)
 
     # ngspice gives noise densities in V/sqrt(Hz)
     density = noise["inoise_spectrum"] ** 2

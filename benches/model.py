@@ -37,9 +37,9 @@ OFFSET_SIGMA = 5e-3
 
 
 def corner_parameters(settings, measured):
-    """The model's parameters at this corner, with one fixed-seed mismatch draw."""
+    """The model's parameters at this corner, nominal and with one fixed-seed mismatch draw."""
     nominal = Parameters.from_blocks(measured, float(os.environ["SIGNOFF_TEMP"]))
-    return nominal.with_mismatch(np.random.default_rng(SEED), DAC_SIGMA, WEIGHT_SIGMA, OFFSET_SIGMA)
+    return nominal, nominal.with_mismatch(np.random.default_rng(SEED), DAC_SIGMA, WEIGHT_SIGMA, OFFSET_SIGMA)
 
 
 def error_power(sndr_db):
@@ -51,20 +51,22 @@ def main():
     settings = environment()
     folder = Path(settings["dir"])
     measured = {**blocks.measure(settings), **input_branch_parameters(settings)}
-    parameters = corner_parameters(settings, measured)
+    nominal, parameters = corner_parameters(settings, measured)
 
     started = time.process_time()
     adder_input, integrator_input = tone(CYCLES, AMPLITUDE, TONE_BIN / CYCLES)
-    by_seed = {}
+    by_seed, x1_peaks = {}, []
     for seed in NOISE_SEEDS:
         codes, x1, x2 = run(adder_input, integrator_input, parameters, seed=seed)
         by_seed[seed] = sndr_hann_db(ideal_level(codes) / FULL_SCALE, TONE_BIN)
+        x1_peaks.append(np.max(np.abs(x1)))
         if seed == SEED:
             kept = codes, x1, x2
     sndr = 10 * np.log10(AMPLITUDE**2 / 2 / np.mean([error_power(value) for value in by_seed.values()]))
 
     # what is left without noise: quantization, mismatch, finite gain, settling and the input branch
-    quiet_codes, _, _ = run(adder_input, integrator_input, replace(parameters, noise=False), seed=SEED)
+    quiet_codes, quiet_x1, _ = run(adder_input, integrator_input, replace(parameters, noise=False), seed=SEED)
+    _, ideal_x1, _ = run(adder_input, integrator_input, replace(nominal, noise=False), seed=SEED)
     budget = {"quantization_and_distortion": error_power(sndr_hann_db(ideal_level(quiet_codes) / FULL_SCALE,
                                                                       TONE_BIN)),
               **noise_budget(parameters)}
@@ -94,6 +96,16 @@ def main():
     print(f"ota1_cp_ff = {1e15 * parameters.cp1:.0f}")
     print(f"model_swing1_pct = {100 * np.max(np.abs(x1)) / FULL_SCALE:.2f}")
     print(f"model_swing2_pct = {100 * np.max(np.abs(x2)) / FULL_SCALE:.2f}")
+
+    # X1's peak against OTA1's linear range: the model clips at the 20 dB point and keeps the gain flat up to it
+    most = 100 * max(x1_peaks) / FULL_SCALE
+    print(f"model_swing1_most_pct = {most:.2f}")
+    print(f"model_swing1_quiet_pct = {100 * np.max(np.abs(quiet_x1)) / FULL_SCALE:.2f}")
+    print(f"model_swing1_ideal_pct = {100 * np.max(np.abs(ideal_x1)) / FULL_SCALE:.2f}")
+    linear = 100 * measured["ota1_swing_1db_v"] / FULL_SCALE
+    print(f"ota1_swing_1db_pct = {linear:.2f}")
+    print(f"ota1_swing_20db_pct = {100 * measured['ota1_swing_v'] / FULL_SCALE:.2f}")
+    print(f"ota1_swing_1db_margin_pct = {linear - most:.2f}")
     vdd = float(settings["vdd"])
     print(f"ota1_uw = {1e6 * vdd * measured['ota1_supply_a']:.2f}")
     print(f"ota2_uw = {1e6 * vdd * measured['ota2_supply_a']:.2f}")

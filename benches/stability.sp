@@ -40,10 +40,6 @@ xadap1 opa vcm sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xadap2 opa vcm sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xadan1 ona vcm sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xadan2 ona vcm sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-cwspa spa 0 10f
-cwsna sna 0 10f
-cwopa opa 0 20f
-cwona ona 0 20f
 
 * integrator 1 in phase 2, loaded by Cs2 of integrator 2
 xnetb vdda 0 vddd 0 inp inn vcm vcmi vrefp vrefn spb snb opb onb ph1off ph1on ph1off ph1on ph1on ph1off ph1on ph1off
@@ -53,10 +49,6 @@ xcs2p1 opb vcmi sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
 xcs2p2 opb vcmi sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
 xcs2n1 onb vcmi sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
 xcs2n2 onb vcmi sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
-cwspb spb 0 10f
-cwsnb snb 0 10f
-cwopb opb 0 20f
-cwonb onb 0 20f
 
 * integrator 2 in phase 1, loaded by one adder unit a side
 xnetc vdda 0 vddd 0 vcm vcm vcm vcmi spc snc opc onc ph1on ph1off ph1on ph1off ph1off ph1on ph1off ph1on vddd int2_network

@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was designed, by reading it and by work
 concrete cases through it in a behavioural loop. Each finding below is a failing case of
 the plan, the fix that the design carries, and the test or run that covers it. A second
 reading of the plan added the cases S1 and S2, and a review of the first whole circuit
-added D1 to D3. A review of the model, OTA1 and the drawn core added P1 to P10, and a review of the long runs added T1 to T3. A finding whose test is not built yet says which part will close it.
+added D1 to D3. A review of the model, OTA1 and the drawn core added P1 to P10, and a review of the long runs added T1 to T3. Drawing OTA1 added L1 to L5. A finding whose test is not built yet says which part will close it.
 
 .. list-table::
    :header-rows: 1
@@ -262,3 +262,47 @@ added D1 to D3. A review of the model, OTA1 and the drawn core added P1 to P10, 
      - ``ota1_noise`` bench: 13.82 uV with the fault against 6.00 uV at ss_cold (limit 6.3 uV),
        about 1.2 s of CPU; in the CI run of commit 0e2c927 the fault failed that row at
        13.82 uV.
+   * - L1
+     - The first drawing of OTA1 passed DRC and LVS, but its extracted netlist had 7.6 dB of
+       open-loop gain at ss_cold with both outputs near 0.17 V: LVS compares total widths, and
+       12 of 37 transistors had other finger widths than the schematic.
+     - serious
+     - Every finger is drawn at the schematic's w/nf and l, since the kit's models are binned
+       by finger. The folding sinks' nine fingers are balanced about the axis in three lines.
+     - ``tests/test_layout_ota.py`` compares every drawn finger with the schematic. With the
+       fingers mended, the OTA1 noise bench gave 68.5 dB extracted against 68.4 dB schematic at
+       ss_cold (CMFB sinks still at 8 um).
+   * - L2
+     - The CMFB sinks as two 1 um fingers each (for a common centroid) sank less than one 2 um
+       finger, and the extracted X1 common mode ended 34 mV above VCM at ss_cold, so the model
+       bench stopped at its 20 mV check. No CMFB sink length fitted every corner: with the
+       refresh caps referred to vbn, the corners spread by about 40 mV.
+     - serious
+     - The refresh caps are referred to vbc, the gate voltage of a replica CMFB finger fed with
+       one finger's share of the current, so the CMFB sinks need no tracking of the folding
+       sinks. The replica is 1 um shorter, which takes out a -25 mV offset left at every corner.
+     - The integrator and startup runs in the note on OTA1's finger widths (X1 within 7 mV of
+       VCM at every corner, extracted); the cm_startup row and the model bench's common-mode
+       check at every corner.
+   * - L3
+     - Cp1 came from a probe of one input device's gate capacitance, and the extracted OTA1's
+       devices have other names.
+     - minor
+     - Cp1 is read from the extracted OTA1's input admittance at 1 MHz, which also holds the
+       drawn wiring and the Miller part. The estimated wire loads of integrator 1 are gone.
+     - Model bench (``ota1_cp_ff``).
+   * - L4
+     - Over 65,536 cycles the model's X1 reaches about 25 % FS, beyond the 256-cycle transistor
+       run that the swing row judges, and nothing showed whether OTA1 is still linear there.
+     - minor
+     - The model bench prints X1's peak with noise and mismatch, without noise, and without
+       either, beside OTA1's output swing at 1 dB of gain loss, and the margin between them.
+     - Model bench at every corner; the datasheet's long-record table.
+   * - L5
+     - Cut arrays were snapped cut by cut, which left 0.165 um between licons on OTA1's
+       52.6 um side taps (licon.2).
+     - minor
+     - The array's corner is snapped once, and every cut is a whole pitch from it.
+     - DRC of each drawn cell's configuration. The adder's and the comparator's GDS are
+       unchanged (no shape differs).
+

@@ -44,8 +44,8 @@ def values_of(path):
 
 
 def source(row, netlist, bench_folder):
-    """Where a row's figure comes from: model, extracted, schematic (with the quantizer core
-    extracted where its bench's netlist says so), or logic for the controller's logic bench and flow."""
+    """Where a row's figure comes from: model, extracted, schematic (with the drawn cells extracted
+    where its bench's netlist says so), or logic for the controller's logic bench and flow."""
     found = re.findall(r"\((\w+)\)\s*$", row.get("about", ""))
     if netlist == "layout":
         return "extracted"
@@ -57,7 +57,7 @@ def source(row, netlist, bench_folder):
     if not netlists:
         raise SystemExit(f"{bench_folder}: no cells.spice to tell the row {row['name']}'s netlist")
     if any("extracted by Magic" in path.read_text() for path in netlists):
-        return "schematic, core extracted"
+        return "schematic, drawn cells extracted"
     return "schematic"
 
 
@@ -82,8 +82,8 @@ def number(value):
 
 def table(build, run):
     lines = [f"Figures of the {run}. A blank corner is one that the row does not run at; a spread row gives",
-             "the 3-sigma bounds of its samples. \"schematic, core extracted\" is a schematic bench whose",
-             "passive adder and comparator are their extracted netlists.", "",
+             "the 3-sigma bounds of its samples. \"schematic, drawn cells extracted\" is a schematic bench whose",
+             "drawn cells (passive adder, comparator and OTA1, those it uses) are their extracted netlists.", "",
              "| Row | Unit | Limit | tt | ss_cold | ff_hot | Worst margin | From |",
              "|---|---|---|---|---|---|---|---|"]
     for config in sorted((ROOT / "signoff").glob("*.toml")):

@@ -9,7 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-CELLS = ["passive_adder", "comparator"]
+CELLS = ["passive_adder", "comparator", "ota"]
 CLOSING = "antennacheck finished."
 VIOLATION = re.compile(
     r"Antenna violation detected at plane (\S+)\s*\n"

@@ -49,18 +49,19 @@ def island(model, w, l, strips, gates, sides, levels):
     return dict(model=model, w=w, l=l, strips=strips, gates=gates, sides=sides, levels=levels)
 
 
-def swapped(net):
-    return SWAP.get(net, net) if net is not None else None
+def swapped(net, swap=None):
+    swap = SWAP if swap is None else swap
+    return swap.get(net, net) if net is not None else None
 
 
-def mirrored(spec):
+def mirrored(spec, swap=None):
     """The island drawn right to left with the names of the two halves exchanged."""
     sides = {}
     for key, side in spec["sides"].items():
-        sides[(key[0], swapped(key[1])) if isinstance(key, tuple) else swapped(key)] = side
-    return dict(spec, strips=[swapped(n) for n in reversed(spec["strips"])],
-                gates=[swapped(n) for n in reversed(spec["gates"])], sides=sides,
-                levels=[swapped(n) for n in spec["levels"]])
+        sides[(key[0], swapped(key[1], swap)) if isinstance(key, tuple) else swapped(key, swap)] = side
+    return dict(spec, strips=[swapped(n, swap) for n in reversed(spec["strips"])],
+                gates=[swapped(n, swap) for n in reversed(spec["gates"])], sides=sides,
+                levels=[swapped(n, swap) for n in spec["levels"]])
 
 
 def analog_lines():
@@ -140,23 +141,28 @@ def place(cell, spec, x, y, pins, span):
                          levels=spec["levels"], well=False, span=span)
     for net, bars in row.pins.items():
         pins.setdefault(net, []).extend(bars)
+    return row
 
 
-def analog_line(cell, left, centre, y, pins):
-    """One line, mirror symmetric about x = 0, with the diffusions' bottoms at y; returns the outline."""
+def analog_line(cell, left, centre, y, pins, swap=None, drawn=None):
+    """One line, mirror symmetric about x = 0, with the diffusions' bottoms at y; returns the outline.
+    drawn, if given, collects each island as drawn with its row."""
+    drawn = [] if drawn is None else drawn
     outline = db.DBox()
     edge = -AXIS_GAP / 2
     if centre:
         box, width = extent(centre)
-        place(cell, centre, -width / 2, y, pins, (box.left - width / 2 - BAR_REACH, box.right - width / 2 + BAR_REACH))
+        span = (box.left - width / 2 - BAR_REACH, box.right - width / 2 + BAR_REACH)
+        drawn.append((centre, place(cell, centre, -width / 2, y, pins, span)))
         outline += box.moved(-width / 2, y)
         edge = box.left - width / 2 - ISLAND_GAP
     for spec in reversed(left):
         box, width = extent(spec)
         origin = edge - box.right
         span = (origin + box.left - BAR_REACH, origin + box.right + BAR_REACH)
-        place(cell, spec, origin, y, pins, span)
-        place(cell, mirrored(spec), -(origin + width), y, pins, (-span[1], -span[0]))
+        drawn.append((spec, place(cell, spec, origin, y, pins, span)))
+        image = mirrored(spec, swap)
+        drawn.append((image, place(cell, image, -(origin + width), y, pins, (-span[1], -span[0]))))
         outline += box.moved(origin, y)
         outline += db.DBox(-(origin + box.right), y + box.bottom, -(origin + box.left), y + box.top)
         edge = origin + box.left - ISLAND_GAP
@@ -190,6 +196,31 @@ def mirror_box(box):
     return db.DBox(-box.right, box.bottom, -box.left, box.top)
 
 
+def join_rails(cell, pins, taps):
+    """Run each net's bars straight into a tap of that net (taps maps a net to its tap boxes) where met1
+    is clear; a bar so joined leaves the net's pins."""
+    layout = cell.layout()
+    met1 = db.Region(cell.begin_shapes_rec(dev.layer(layout, "met1")))
+    for net, rails in taps.items():
+        for bar in [b for b in pins[net] if b not in rails]:
+            joined = False
+            for tap in rails:
+                centred = abs(bar.center().x) < 1e-6
+                if not (tap.bottom <= bar.bottom and bar.top <= tap.top and
+                        (centred or (tap.center().x < 0) == (bar.center().x < 0))):
+                    continue
+                path = db.DBox(min(tap.right, bar.right), bar.bottom, max(tap.left, bar.left), bar.top)
+                clear = db.Region(path.enlarged(0.14, 0.14).to_itype(layout.dbu))
+                others = [shape for shape in met1.interacting(clear).each()
+                          if not shape.to_dtype(layout.dbu).bbox().inside(bar.enlarged(0.2, 0.01))
+                          and not shape.to_dtype(layout.dbu).bbox().inside(tap.enlarged(0.01, 0.01))]
+                if not others:
+                    dev.rect(cell, "met1", path.left, path.bottom, path.right, path.top)
+                    joined = True
+            if joined:
+                pins[net].remove(bar)
+
+
 class Router:
     """met2 columns from the met1 pins to met3 trunks, one a group of pins, and met4 spines joining the groups.
 
@@ -199,8 +230,9 @@ class Router:
     its own mirror image.
     """
 
-    def __init__(self, cell, rows, bridge_rows, spine_columns, height, bars):
+    def __init__(self, cell, rows, bridge_rows, spine_columns, height, bars, sensitive=SENSITIVE):
         self.cell = cell
+        self.sensitive = sensitive
         self.all_rows = rows
         self.bridge_rows = bridge_rows
         self.spine_columns = spine_columns
@@ -215,7 +247,7 @@ class Router:
         grown = box.enlarged(SPACE[layer], SPACE[layer])
         wide = box.enlarged(self.clearance, self.clearance)
         for other_layer, other_net, other, *_ in others:
-            if self.clearance and other_layer == layer and other_net in SENSITIVE and wide.overlaps(other):
+            if self.clearance and other_layer == layer and other_net in self.sensitive and wide.overlaps(other):
                 return False
             if other_layer != layer or not grown.overlaps(other):
                 continue
@@ -458,26 +490,7 @@ def draw(layout):
     dev.rect(cell, "subcut", -reach - TAP - 0.6, cut_bottom, reach + TAP + 0.6, logic_n.top + 0.6)
 
     # supply bars run straight into the taps beside them where met1 is clear
-    met1 = db.Region(cell.begin_shapes_rec(dev.layer(layout, "met1")))
-    taps = {net: [b for b in pins[net] if b.height() > 2] for net in ("VSSA", "VDDA", "VDDD", "VSSD")}
-    for net, rails in taps.items():
-        for bar in [b for b in pins[net] if b not in rails]:
-            joined = False
-            for tap in rails:
-                centred = abs(bar.center().x) < 1e-6
-                if not (tap.bottom <= bar.bottom and bar.top <= tap.top and
-                        (centred or (tap.center().x < 0) == (bar.center().x < 0))):
-                    continue
-                path = db.DBox(min(tap.right, bar.right), bar.bottom, max(tap.left, bar.left), bar.top)
-                clear = db.Region(path.enlarged(0.14, 0.14).to_itype(layout.dbu))
-                others = [shape for shape in met1.interacting(clear).each()
-                          if not shape.to_dtype(layout.dbu).bbox().inside(bar.enlarged(0.2, 0.01))
-                          and not shape.to_dtype(layout.dbu).bbox().inside(tap.enlarged(0.01, 0.01))]
-                if not others:
-                    dev.rect(cell, "met1", path.left, path.bottom, path.right, path.top)
-                    joined = True
-            if joined:
-                pins[net].remove(bar)
+    join_rails(cell, pins, {net: [b for b in pins[net] if b.height() > 2] for net in ("VSSA", "VDDA", "VDDD", "VSSD")})
 
     # wiring
     bbox = cell.dbbox()

@@ -98,8 +98,9 @@ def cut_array(cell, cut, box, enclosure=0.0):
     nx, ny = counts
     if not nx or not ny:
         return 0
-    x0 = inner.center().x - (nx * size + (nx - 1) * space) / 2
-    y0 = inner.center().y - (ny * size + (ny - 1) * space) / 2
+    # The corner is snapped once, so that every gap keeps the full spacing.
+    x0 = snap(inner.center().x - (nx * size + (nx - 1) * space) / 2)
+    y0 = snap(inner.center().y - (ny * size + (ny - 1) * space) / 2)
     for i in range(nx):
         for j in range(ny):
             x = snap(x0 + i * (size + space))

@@ -1,7 +1,7 @@
-# Quantizer core layout: one GDS a drawn cell
+# Drawn analog cells: one GDS a cell
 
 LAYOUT_BUILD := build/layout
-LAYOUT_CELLS := passive_adder comparator
+LAYOUT_CELLS := passive_adder comparator ota
 LAYOUT_SOURCES := $(wildcard layout/*.py)
 
 .PHONY: layout antenna
@@ -9,7 +9,7 @@ LAYOUT_SOURCES := $(wildcard layout/*.py)
 layout: $(LAYOUT_CELLS:%=$(LAYOUT_BUILD)/%.gds)
 
 $(LAYOUT_BUILD)/%.gds: $(LAYOUT_SOURCES)
-	python3 layout/quantizer_core.py $(LAYOUT_BUILD) $*
+	python3 layout/draw_cells.py $(LAYOUT_BUILD) $*
 
 # Magic's antenna rules, which signoff's DRC leaves out
 ANTENNA_CELLS ?= $(LAYOUT_CELLS)

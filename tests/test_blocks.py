@@ -172,15 +172,17 @@ def write(folder, name, text):
 def ota_files(folder):
     frequency = np.logspace(1, 9, 161)
     gain = 5000 / (1 + 1j * frequency / 1e4)
-    rows = [f"{f:.9e} {g.real:.9e} {g.imag:.9e} {g.real:.9e} {g.imag:.9e}" for f, g in zip(frequency, gain)]
-    write(folder, "blocks_ota_ac.txt", " frequency gain1 gain1 gain2 gain2\n" + "\n".join(rows) + "\n")
+    admittance = 2j * np.pi * frequency * 0.33e-12
+    rows = [f"{f:.9e} {g.real:.9e} {g.imag:.9e} {g.real:.9e} {g.imag:.9e} {y.real:.9e} {y.imag:.9e}"
+            for f, g, y in zip(frequency, gain, admittance)]
+    write(folder, "blocks_ota_ac.txt", " frequency gain1 gain1 gain2 gain2 input1 input1\n" + "\n".join(rows) + "\n")
     noise = np.logspace(0, 8, 161)
     rows = [f"{f:.9e} {np.sqrt(6e-16 + 7.8e-11 / f):.9e}" for f in noise]
     write(folder, "blocks_ota_noise.txt", " frequency inoise_spectrum\n" + "\n".join(rows) + "\n")
     vin, vout = cubic_sweep(2000, 1.1, 1.2)
     rows = [f"{k:.4f} {a:.12e} {b:.12e} {a:.12e} {b:.12e}" for k, a, b in zip(vout, vin, vout)]
     write(folder, "blocks_ota_dc.txt", " v-sweep vin1 vout1 vin2 vout2\n" + "\n".join(rows) + "\n")
-    write(folder, "blocks_ota.log", "ota1_supply = 5.5e-05\nota2_supply = 1.1e-05\nota1_cgg = 3.2e-13\n")
+    write(folder, "blocks_ota.log", "ota1_supply = 5.5e-05\nota2_supply = 1.1e-05\n")
 
 
 def test_ota_figures_from_complete_files(tmp_path):
@@ -192,6 +194,8 @@ def test_ota_figures_from_complete_files(tmp_path):
     assert figures["ota1_cp_f"] == pytest.approx(0.33e-12)
     assert figures["ota1_gbw_hz"] == pytest.approx(5e7, rel=0.01)
     assert figures["ota2_swing_v"] == pytest.approx(1.1, abs=0.01)
+    # the cubic's gain is 1 dB down where 9 vout^2 / swing^2 = 10^(1/20) - 1
+    assert figures["ota2_swing_1db_v"] == pytest.approx(1.1 * np.sqrt((10 ** 0.05 - 1) / 9), rel=0.02)
     assert figures["ota1_noise_white_v2_per_hz"] == pytest.approx(6e-16, rel=1e-3)
     assert figures["ota1_noise_inband_v2"] == pytest.approx(6e-16 * (10e3 - 10) + 7.8e-11 * np.log(1e3), rel=1e-3)
 

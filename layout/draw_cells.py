@@ -1,4 +1,4 @@
-"""Draws the quantizer core, the passive adder and the comparator, as one GDS file a cell."""
+"""Draws the analog cells (passive adder, comparator and OTA1), as one GDS file a cell."""
 
 import sys
 from pathlib import Path
@@ -8,9 +8,10 @@ import klayout.db as db
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import comparator  # noqa: E402
+import ota  # noqa: E402
 import passive_adder  # noqa: E402
 
-CELLS = {"passive_adder": passive_adder.draw, "comparator": comparator.draw}
+CELLS = {"passive_adder": passive_adder.draw, "comparator": comparator.draw, "ota": ota.draw}
 
 
 def main(folder, names):

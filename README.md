@@ -20,22 +20,25 @@ passive adder. Target: 74 dB SNDR at the worst corner within 360 uW.
  IBIAS --> [bias_tree]
 ```
 
-## Quantizer core
+## Drawn cells
 
-The passive adder and the comparator are drawn by one klayout.db script
-(`layout/quantizer_core.py`, run by `make layout`) and are simulated as their extracted
-netlists in every bench that uses them. Both pass KLayout's and Magic's DRC and LVS through
-their own configurations, `signoff/passive_adder.toml` and `signoff/comparator.toml`.
-signoff's DRC runs no antenna rules, so `make antenna` runs Magic's antenna check on both cells
-in CI and fails on any violation.
+The passive adder, the comparator and OTA1 are drawn by klayout.db scripts
+(`layout/draw_cells.py`, run by `make layout`) and are simulated as their extracted
+netlists in every bench that uses them. Each passes KLayout's and Magic's DRC and LVS through
+its own configuration (`signoff/passive_adder.toml`, `signoff/comparator.toml` and
+`signoff/ota.toml`, which also holds OTA1's locked stability row). signoff's DRC runs no antenna
+rules, so `make antenna` runs Magic's antenna check on every drawn cell in CI and fails on any
+violation.
 
 | cell | floor plan | area |
 |---|---|---|
 | passive_adder | each 100 fF unit as two 6.9 x 3.37 um MIM half units in two rows, the lower UP UN X1P X1N X1N X1P X2N X2P and the upper the same reversed, so every weight of each side is centred on the array; shorted dummies around; the N reset column mirrors the P one; antenna diodes on PH1E, PH1 and PH2 | 119.7 x 67.45 um |
 | comparator | StrongARM core whose right half mirrors its left, each half in common centroid with dummies; the output logic under a substrate cut on its own ground | 909 um2 |
+| ota | folded cascode whose right half mirrors its left; pair, output sources, folding sinks, CMFB sinks, cascodes and capacitors each in common centroid (every offset 0), dummies at the ends of the device lines; pair in its own n-well on its source; every finger as wide as in the schematic | 153.3 x 156.3 um |
 
 ![Passive adder layout](doc/plots/passive_adder_layout.png)
 ![Comparator layout](doc/plots/comparator_layout.png)
+![OTA1 layout](doc/plots/ota_layout.png)
 
 ## Results
 
@@ -147,6 +150,6 @@ Icarus Verilog, Yosys and the SKY130 kit under `PDK_ROOT`. Only a run whose last
 - `analysis/`: sinc3 decimation, sine fit, SINAD, the model's Hann-windowed SNDR, sampled
   swing and power, the quantizer's transfer, loop gain by double injection and overload
   recovery (with `tests/`).
-- `layout/`: the klayout.db drawing of the quantizer core and its device generators.
+- `layout/`: the klayout.db drawings of the passive adder, the comparator and OTA1, and their device generators.
 - `signoff/`: the configurations, the locked limits' copies and the pending list.
 - `doc/`: the design review table and design notes.

@@ -9,7 +9,7 @@ period. The NTF is (1 - z^-1)^2 and the STF is 1 in the band.
 
 The IP is delivered at transistor level: SPICE subcircuits for every analog block, the SAR and
 DWA controller in SystemVerilog with its kit-cell netlist, and the quantizer core (passive
-adder and comparator) drawn and extracted.
+adder and comparator) and OTA1 drawn and extracted.
 
 ## Block diagram
 
@@ -70,7 +70,10 @@ element and adder mismatch drawn with a fixed seed, kT/C noise of every sampling
 and the distortion of integrator 1's input branch. OTA1's noise is an estimate from `.noise`
 of the OTA alone, in its in-band part and its sampled wideband part, referred to the input by
 (Cs1 + 7Cd)/Cs1 = 1.875. The comparator's noise is an estimate from the charge that one
-decision draws.
+decision draws. Cp1, the capacitance that each OTA1 input puts on its summing node, is read from
+the extracted OTA1's input admittance at 1 MHz in its open-loop bench, so it holds the gate, the
+drawn wiring and the Miller part through the folding node. Below 100 kHz the open-loop output
+swings far and the reading grows, so 1 MHz is used, where it is flat up to the OTA's poles.
 
 The figure is the power mean of eight noise draws (seeds 1 to 8) on one mismatch draw, and the
 model bench prints each draw's SNDR and the lowest. The input branch's HD2 and HD3 come from a
@@ -226,20 +229,47 @@ parameters. Its table, `doc/model_runs.md`, is generated.
 | Model against a copy perturbed within its parameters' tolerance (gain 6 dB, time constants and slew 20 %, swing 5 %) | RMS error 0.00 to 0.01 % on X1 and 0.12 to 0.24 % on X2, within the 2 % that design review R6 asks |
 | 0 dBFS burst of 8 cycles, then -6 dBFS | back in order 13 cycles after the burst at tt and 12 at ss_cold and ff_hot, with X1 at 88 to 94 % FS in the burst |
 
-## Quantizer core layout
+## Drawn cells
 
-The passive adder and the comparator are drawn by one klayout.db script
-(`layout/quantizer_core.py`) in common centroid with dummies. Both pass KLayout's and
-Magic's DRC and LVS through signoff, and every sign-off bench that uses them
-simulates their extracted netlists. In the adder each 100 fF unit is two half units in two
+The passive adder, the comparator and OTA1 are drawn by klayout.db scripts
+(`layout/draw_cells.py`) in common centroid with dummies. Each passes KLayout's and Magic's DRC
+and LVS through its own configuration, and every sign-off bench that uses it simulates its
+extracted netlist. In the adder each 100 fF unit is two half units in two
 rows, the upper row the lower one reversed, so every weight of each side (UP, X1 and X2 on P
 and on N) has its centroid at the array's centre, and the N side's reset column mirrors the P
 side's so the clock wiring couples equally into both top plates. Diodes on PH1E, PH1 and PH2
 keep the gates they reach within the kit's antenna ratio, which Magic's antenna check
-(`make antenna`) judges on both cells.
+(`make antenna`) judges on every drawn cell.
+
+OTA1 (153.3 x 156.3 um) is mirror symmetric about a vertical axis, with the P side on the left.
+From the bottom up it holds the NMOS bias devices on the axis, the folding sinks in three lines,
+the CMFB reference, the CMFB sinks in two lines, the folding cascodes, the input pair in its own
+n-well on `tail`, the PMOS cascodes, output sources and tail source, the switches, and the four
+MIM capacitors at the top, each as two half units crossed over two lines. Every finger has the
+schematic's width and length, because the kit's models are binned by width and length and the
+extracted netlist has one device a finger (see the note on OTA1's finger widths and common
+mode). The script prints each matched group's centroid offset, and a test requires zero for each:
+
+| Group | Devices | Arrangement | Centroid offset |
+|---|---|---|---|
+| input pair | xinp, xinn, 8 fingers of 20 um each | ABBA ABBA in each half, dummies outside | 0, 0 |
+| output sources | xtpp, xtpn, 8 of 4 um | ABBA ABBA in each half, dummies outside | 0, 0 |
+| folding sinks | xsfp, xsfn, 9 of 4 um | 3 a half in three lines, inner fingers one pitch from the axis | 0, 0 |
+| CMFB sinks | xscp, xscn, 2 of 1 um | one of each a half, stacked in two lines | 0, 0 |
+| folding cascodes | xcnp, xcnn, 4 of 4 um | ABBA, dummies outside | 0, 0 |
+| output cascodes | xcpp, xcpn, 4 of 2 um | ABBA, dummies outside | 0, 0 |
+| sense capacitors | xccp, xccn | two half units each, crossed | 0, 0 |
+| refresh capacitors | xcrp, xcrn | two half units each, crossed | 0, 0 |
+
+The CMFB's refresh capacitors take their bottom plates to vbc, the gate voltage of a replica of
+one CMFB sink finger, so X1's output common mode stays within 7 mV of VCM at every corner on the
+extracted OTA1 (see the note on OTA1's finger widths and common mode). Clock and bias nets keep
+0.4 um from the analog nets, except PH1, vcp and VCM, which are routed at the plain spacing. The area is not yet tight: the folding sinks' three lines of 16 um gates set
+the width, and the lines above them use about half of it.
 
 ![Passive adder layout](plots/passive_adder_layout.png)
 ![Comparator layout](plots/comparator_layout.png)
+![OTA1 layout](plots/ota_layout.png)
 
 ## Controller
 
