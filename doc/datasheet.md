@@ -87,17 +87,35 @@ quadrature term is not static, and the polynomial applies its full size at the m
 bypass: at ss_cold it gives -85.2 dBc, the same run at reltol 1e-6 -85.4 dBc, and the run
 without those settings -86.4 dBc (see the note on the cost of the input-branch run).
 
-| corner | SNDR, -6 dBFS, mean of 8 draws | lowest draw | input HD2 / HD3 | peak SNDR | X1 peak over the 65,536 cycles |
+| corner | SNDR, -6 dBFS, mean of 8 draws | lowest draw | input HD2 / HD3 | peak SNDR | Cp1 |
 |---|---|---|---|---|---|
-| tt | 81.23 dB | 80.73 dB | below -92.8 / below -92.8 dBc | 85.1 dB at -2 dBFS | 25.03 % FS |
-| ss_cold | 80.07 dB | 79.48 dB | below -94.8 / -85.2 dBc | 80.1 dB at -6 dBFS | 25.05 % FS |
-| ff_hot | 80.28 dB | 79.63 dB | below -93.4 / below -93.4 dBc | 84.0 dB at -2 dBFS | 25.10 % FS |
+| tt | 81.22 dB | 80.71 dB | below -92.8 / below -92.8 dBc | 84.8 dB at -2 dBFS | 248 fF |
+| ss_cold | 80.12 dB | 79.56 dB | below -94.8 / -85.2 dBc | 80.1 dB at -6 dBFS | 239 fF |
+| ff_hot | 80.41 dB | 79.79 dB | below -93.4 / below -93.4 dBc | 84.0 dB at -2 dBFS | 269 fF |
 
-The SNDR at -6 dBFS comes from the model bench in the sign-off run named under Every row, and
-the peak SNDR from `make model-runs` on the same parameters (its steps run on commit 0e2c927,
-whose model bench gave the same SNDR at every corner). Over 65,536 cycles the model's X1
-reaches about 25 % FS, at the limit that the swing rows set on the 256-cycle transistor run.
-The 80 dB goal holds at every corner, with 0.07 dB to spare at ss_cold.
+The SNDR at -6 dBFS and Cp1 come from the model bench in the sign-off run named under Every
+row (model, with OTA1 extracted), and the peak SNDR from `make model-runs` on the parameters of
+that run. Cp1 was 191 fF at tt when it was one schematic gate plus a 10 fF wire estimate; the
+drawn OTA1's input wiring and the Miller part make up the rest. The 80 dB goal holds at every
+corner, with 0.12 dB to spare at ss_cold.
+
+### The first integrator over long records
+
+The swing rows judge X1 over the 256-cycle transistor run. Over the model's 65,536 cycles X1
+goes a little further, and the model bench also reads how far OTA1 stays linear: its
+differential output swing at which the open-loop gain has fallen by 1 dB, from the DC sweep of
+the extracted OTA1 at the corner. The model keeps OTA1's gain flat up to its 20 dB point and
+clips there, so any excess over that point would show in its SNDR.
+
+| corner | X1 peak, noise and mismatch (largest of 8 draws) | without noise | without noise or mismatch | OTA1 swing at -1 dB gain | margin | OTA1 swing at -20 dB gain |
+|---|---|---|---|---|---|---|
+| tt | 25.14 % FS | 25.06 % FS | 24.77 % FS | 45.14 % FS | 20.00 % FS | 99.93 % FS |
+| ss_cold | 25.18 % FS | 24.91 % FS | 24.93 % FS | 43.11 % FS | 17.93 % FS | 95.37 % FS |
+| ff_hot | 25.16 % FS | 24.94 % FS | 24.85 % FS | 37.49 % FS | 12.33 % FS | 89.73 % FS |
+
+All figures are from the model bench of the sign-off run named under Every row. The loop takes
+X1 to about 25 % FS on its own, and noise and mismatch add up to 0.4 % FS. OTA1 loses 1 dB of
+gain only at 37 % FS or more, so X1 stays at least 12 % FS inside OTA1's linear range.
 
 The noise budget below is the model's in-band power of each source, referred to the input,
 from the same run (uV^2). Quantization and distortion is what a run without noise leaves.
@@ -105,9 +123,9 @@ from the same run (uV^2). Quantization and distortion is what a run without nois
 
 | corner | kT/C, integrator 1 | OTA1 thermal, sampled | OTA1 flicker | quantization and distortion | integrator 2, adder, comparator | total |
 |---|---|---|---|---|---|---|
-| tt | 242.8 | 197.4 | 120.1 | 54.6 | 0.8 | 615.8 |
-| ss_cold | 221.0 | 138.1 | 116.9 | 307.2 | 0.8 | 784.0 |
-| ff_hot | 289.7 | 280.2 | 129.0 | 58.8 | 1.0 | 758.8 |
+| tt | 242.8 | 191.7 | 119.4 | 78.0 | 0.8 | 632.8 |
+| ss_cold | 221.0 | 134.8 | 116.1 | 287.6 | 0.8 | 760.2 |
+| ff_hot | 289.7 | 270.8 | 127.9 | 61.0 | 1.0 | 750.4 |
 
 OTA1 was first three times its noise budget, almost all from its folding sinks' flicker noise.
 Its sinks and output sources now run at low gm for the same currents and its pair has twice the
@@ -121,13 +139,14 @@ kT/C does, and that contributes under 1 uV^2.
 ![Noise budget by source at each corner (model, make model-runs)](plots/noise_budget.png)
 
 The whole modulator was simulated on transistors for 256 cycles at each corner, with the
-controller in Icarus through d_cosim and the quantizer core extracted. Its SINAD after a
+controller in Icarus through d_cosim and the quantizer core and OTA1 extracted. Its SINAD after a
 sinc3 decimator and both integrators' swings are the converts and swing rows below. The
 model's integrators, replayed with that run's own input and codes and reloaded from its
 sampled X1 and X2 every 8 cycles, give the agreement rows. Those rows compare RMS values. The
 bench also prints 100 RMS(model - transistors)/RMS(transistors), which compares sample by
 sample: 6.39 / 3.57 / 2.08 % on X1 and 18.87 / 12.62 / 5.31 % on X2 at tt / ss_cold / ff_hot in
-the CI run of commit af93696. A fit of each transistor step against the input, the DAC level
+the CI run of commit af93696, where OTA1 was still its schematic. A fit of each transistor
+step against the input, the DAC level
 and X1 gives at tt an input gain 1.0 % low, a DAC gain 0.62 % low and a leak of 0.39 % of X1
 a cycle, more than the block benches show, so the model's steps differ from the transistors'
 (see the note on the model's replay).
@@ -220,14 +239,15 @@ under VDDA split its total by each block's own supply current, which the model b
 ## Model runs outside sign-off
 
 `make model-runs` runs the model bench at each corner and then the runs below on its
-parameters. Its table, `doc/model_runs.md`, is generated.
+parameters. Its table, `doc/model_runs.md`, is generated. The figures below come from its runs
+on the model bench parameters of the sign-off run named under Every row.
 
 | Run | Result |
 |---|---|
-| SNDR against amplitude, -80 to 0 dBFS | grows 1 dB a dB up to a peak of 85.1 dB (tt) and 84.0 dB (ff_hot) at -2 dBFS; at ss_cold the input branch's HD3 holds the peak to 80.1 dB at -6 dBFS; the loop is stable up to -1.5 dBFS at every corner and overloads at -1 dBFS |
-| X1's peak over 400 tone phases with 0.25 mV decision-dependent threshold errors | 25.6 % FS worst at tt, 25.1 % at ss_cold and 25.3 % at ff_hot, median 23.6 to 23.7 %; over 25 % in 5, 4 and 4 of the 400 phases |
-| Model against a copy perturbed within its parameters' tolerance (gain 6 dB, time constants and slew 20 %, swing 5 %) | RMS error 0.00 to 0.01 % on X1 and 0.12 to 0.24 % on X2, within the 2 % that design review R6 asks |
-| 0 dBFS burst of 8 cycles, then -6 dBFS | back in order 13 cycles after the burst at tt and 12 at ss_cold and ff_hot, with X1 at 88 to 94 % FS in the burst |
+| SNDR against amplitude, -80 to 0 dBFS | grows 1 dB a dB up to a peak of 84.8 dB (tt) and 84.0 dB (ff_hot) at -2 dBFS; at ss_cold the input branch's HD3 holds the peak to 80.1 dB at -6 dBFS; the loop is stable up to -1.5 dBFS at every corner and overloads at -1 dBFS |
+| X1's peak over 400 tone phases with 0.25 mV decision-dependent threshold errors | 25.6 % FS worst at tt, 25.2 % at ss_cold and 25.2 % at ff_hot, median 23.6 to 23.7 %; over 25 % in 5, 4 and 3 of the 400 phases |
+| Model against a copy perturbed within its parameters' tolerance (gain 6 dB, time constants and slew 20 %, swing 5 %) | RMS error 0.00 to 0.01 % on X1 and 0.01 to 0.26 % on X2, within the 2 % that design review R6 asks |
+| 0 dBFS burst of 8 cycles, then -6 dBFS | back in order 13 cycles after the burst at tt and 12 at ss_cold and ff_hot, with X1 at 90 to 95 % FS in the burst |
 
 ## Drawn cells
 
@@ -287,9 +307,9 @@ result at the slow Liberty corner (sky130_fd_sc_hd ss_n40C_1v60) and the fast on
   (see the note on the whole-modulator run). The whole CI takes 22,630 s of CPU against a
   target of 10,000 s, and 11,857 s of wall time on two cores (`taskset -c 0,1`), over CI's
   7,200 s. All are on the pending list.
-- The 80 dB goal holds at every corner by 0.07 dB at ss_cold and 0.28 dB at ff_hot, and single
-  noise draws go down to 79.48 dB. At ss_cold the model run without noise leaves 307 uV^2 in
-  the band, the largest part there, against 55 and 59 uV^2 at tt and ff_hot, where no input
+- The 80 dB goal holds at every corner by 0.12 dB at ss_cold and 0.41 dB at ff_hot, and single
+  noise draws go down to 79.56 dB. At ss_cold the model run without noise leaves 288 uV^2 in
+  the band, the largest part there, against 78 and 61 uV^2 at tt and ff_hot, where no input
   harmonic is resolved. At tt and ff_hot kT/C of integrator 1 and OTA1's sampled thermal noise
   are the largest parts, and the folding sinks still set most of OTA1's white floor.
 - The input transmission gates have more resistance than the 300 ohm they were sized for. A DC
@@ -304,7 +324,15 @@ result at the slow Liberty corner (sky130_fd_sc_hd ss_n40C_1v60) and the fast on
 - X1's swing has little margin: 24.84 % FS at ss_cold against 25 % on the 256-cycle run (23.77 %
   with the OTA1 of commit 01ac3ec), and over 400 tone phases the model's X1 passes 25 % FS in
   up to 5 phases.
-- Only the quantizer core (passive adder and comparator) is drawn. The OTAs, the integrators'
-  networks, the adder's drivers, the clock phases and the bias tree are simulated from their
-  schematic netlists (all of them transistors), and the controller from its synthesized
-  kit-cell netlist.
+- Only the quantizer core (passive adder and comparator) and OTA1 are drawn. OTA2, the
+  integrators' networks, the adder's drivers, the clock phases and the bias tree are simulated
+  from their schematic netlists (all of them transistors), and the controller from its
+  synthesized kit-cell netlist. The wiring between integrator 1's network and OTA1 is no longer
+  estimated, since OTA1's own wiring is extracted and the network is not drawn yet.
+- OTA1's layout is not tight (153.3 x 156.3 um), its capacitors have no dummy units, and its
+  OUTP and OUTN, rtp and rtn, and rbp and rbn couple by 20 to 22 fF a pair (extracted), because
+  each pair runs side by side from the capacitors down to the devices.
+- The extracted OTA1's output common mode needed a replica reference for its CMFB, and the
+  offset of about -25 mV that the replica of equal length left at every corner is trimmed by a
+  shorter replica, not traced to its cause (see the note on OTA1's finger widths and common
+  mode).
