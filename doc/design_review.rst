@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was designed, by reading it and by work
 concrete cases through it in a behavioural loop. Each finding below is a failing case of
 the plan, the fix that the design carries, and the test or run that covers it. A second
 reading of the plan added the cases S1 and S2, and a review of the first whole circuit
-added D1 to D3. A review of the model, OTA1 and the drawn core added P1 to P10, and a review of the long runs added T1 to T3. Drawing OTA1 added L1 to L5. A finding whose test is not built yet says which part will close it.
+added D1 to D3. A review of the model, OTA1 and the drawn core added P1 to P10, and a review of the long runs added T1 to T3. Drawing OTA1 added L1 to L6. A finding whose test is not built yet says which part will close it.
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +76,7 @@ added D1 to D3. A review of the model, OTA1 and the drawn core added P1 to P10, 
        Cf in reset cut it off.
      - serious
      - pfet_01v8_lvt input pair; in reset Cf's plates go to VCMI and VCM.
-     - ``operating_point`` bench at ss_cold, tail |Vds| in operation and in reset.
+     - ``operating_point`` bench at ss_cold, tail ``|Vds|`` in operation and in reset.
    * - R9
      - One 256-cycle run was estimated at 45 minutes, and the plan had six.
      - serious
@@ -297,7 +297,9 @@ added D1 to D3. A review of the model, OTA1 and the drawn core added P1 to P10, 
      - minor
      - The model bench prints X1's peak with noise and mismatch, without noise, and without
        either, beside OTA1's output swing at 1 dB of gain loss, and the margin between them.
-     - Model bench at every corner; the datasheet's long-record table.
+     - Model bench at every corner; the datasheet's long-record table. In the CI run of commit
+       753d59b, X1 peaks at 25.18 % FS (ss_cold) and OTA1's 1 dB swing is 37.49 % FS at
+       ff_hot, 12.33 % FS above X1's peak there.
    * - L5
      - Cut arrays were snapped cut by cut, which left 0.165 um between licons on OTA1's
        52.6 um side taps (licon.2).
@@ -305,4 +307,14 @@ added D1 to D3. A review of the model, OTA1 and the drawn core added P1 to P10, 
      - The array's corner is snapped once, and every cut is a whole pitch from it.
      - DRC of each drawn cell's configuration. The adder's and the comparator's GDS are
        unchanged (no shape differs).
-
+   * - L6
+     - With OTA1 extracted, the benches that run the whole modulator in time take longer: in
+       the CI run of commit 753d59b the 256-cycle run took 15 to 21 % more CPU than in the run
+       of commit 0e2c927, the power bench 26 % and the overload run 69 %, while the benches
+       that do not simulate OTA1 took the same or less. The whole CI took 26,427 s of CPU.
+     - minor
+     - Not fixed. The extracted OTA1 has one device a finger (152 transistors against the
+       schematic's 37) and 312 wiring capacitors; which of them costs the steps is not yet
+       separated by a run.
+     - The modulator_runtime and ci_two_cores rows of the pending list, with this run's
+       figures; the note on the whole-modulator run.

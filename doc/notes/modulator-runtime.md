@@ -282,3 +282,33 @@ its first 101 minutes the other six cores ran the six-core clone, then the model
 took 5109.5 and 5587.6 s of CPU; the one at ff_hot started 111 minutes in, when the first of
 them ended, and took 4919.4 s. With two cores the wall time is about half of the whole CPU, so
 6,000 s on two cores needs the whole CI under about 12,000 s of CPU.
+
+## The CI run of commit 753d59b, with OTA1 extracted
+
+`.ci/run` in a clean clone on all eight cores, not pinned, with an empty HOME, and nothing else
+running. Every configuration, OTA1's new one too, ended with SIGNOFF PASS. CPU of each bench,
+against the CI run of commit 0e2c927 (OTA1 its schematic, six cores):
+
+| bench | 0e2c927 | 753d59b | simulates OTA1 |
+|---|---|---|---|
+| modulator, 256 cycles, tt / ss_cold / ff_hot | 5251.7 / 5395.3 / 4802.7 s | 6063.1 / 6286.7 / 5798.6 s | yes, extracted |
+| power, tt | 1622.2 s | 2040.5 s | yes, extracted |
+| overload, ss_cold | 490.5 s | 827.7 s | yes, extracted |
+| model, each corner | 445.7 to 451.0 s | 435.5 to 457.7 s | only its small-signal benches |
+| conversion, each corner | 317.0 to 378.7 s | 303.8 to 397.8 s | no |
+| comparator offset, 50 samples, whole-modulator and comparator configurations | 180.6 and 168.5 s | 115.9 and 116.1 s | no |
+| adder weights, 21 samples at tt, passive-adder configuration | 741.8 s | 672.6 s | no |
+| OTA1 stability, OTA1's configuration, tt / ss_cold / ff_hot | not run | 28.9 / 19.9 / 12.6 s | yes, extracted |
+| whole `.ci/run`, user and system | 22,630 s | 26,427 s (26,292.2 and 134.3 s) | |
+| whole `.ci/run`, wall | 6055 s | 6851 s | |
+
+The benches that run the whole modulator in time grew by 15 to 21 % (256 cycles), 26 % (power)
+and 69 % (overload), while those that do not simulate OTA1 took the same or less, so the growth
+goes with the extracted OTA1: its extracted netlist has one device a finger (152 transistors,
+dummies included, in place of the schematic's 37) and 312 wiring capacitors. No run has yet
+separated the devices' share of the time from the capacitors'. The 24-cycle run at ff_hot of an
+earlier OTA1 layout had not been slower extracted (851 s of transient wall time against 1012 s
+for the schematic), so a run of 24 cycles did not show the growth. The whole CI is now 16,427 s
+over the 10,000 s target. The two-core clone was not repeated; if its wall time stays about
+half of the whole CPU, as in the run of commit 0e2c927, it would be about 13,200 s, which is an
+estimate, not a run.
