@@ -144,6 +144,24 @@ def place(cell, spec, x, y, pins, span):
     return row
 
 
+def place_centre(cell, spec, y, pins, drawn):
+    """An island centred on the axis; returns its outline."""
+    box, width = extent(spec)
+    span = (box.left - width / 2 - BAR_REACH, box.right - width / 2 + BAR_REACH)
+    drawn.append((spec, place(cell, spec, -width / 2, y, pins, span)))
+    return box.moved(-width / 2, y)
+
+
+def place_mirrored(cell, spec, origin, y, pins, swap, drawn):
+    """An island at origin on the left and its mirror image on the right; returns the outline of both."""
+    box, width = extent(spec)
+    span = (origin + box.left - BAR_REACH, origin + box.right + BAR_REACH)
+    drawn.append((spec, place(cell, spec, origin, y, pins, span)))
+    image = mirrored(spec, swap)
+    drawn.append((image, place(cell, image, -(origin + width), y, pins, (-span[1], -span[0]))))
+    return box.moved(origin, y) + db.DBox(-(origin + box.right), y + box.bottom, -(origin + box.left), y + box.top)
+
+
 def analog_line(cell, left, centre, y, pins, swap=None, drawn=None):
     """One line, mirror symmetric about x = 0, with the diffusions' bottoms at y; returns the outline.
     drawn, if given, collects each island as drawn with its row."""
@@ -151,20 +169,13 @@ def analog_line(cell, left, centre, y, pins, swap=None, drawn=None):
     outline = db.DBox()
     edge = -AXIS_GAP / 2
     if centre:
+        outline += place_centre(cell, centre, y, pins, drawn)
         box, width = extent(centre)
-        span = (box.left - width / 2 - BAR_REACH, box.right - width / 2 + BAR_REACH)
-        drawn.append((centre, place(cell, centre, -width / 2, y, pins, span)))
-        outline += box.moved(-width / 2, y)
         edge = box.left - width / 2 - ISLAND_GAP
     for spec in reversed(left):
         box, width = extent(spec)
         origin = edge - box.right
-        span = (origin + box.left - BAR_REACH, origin + box.right + BAR_REACH)
-        drawn.append((spec, place(cell, spec, origin, y, pins, span)))
-        image = mirrored(spec, swap)
-        drawn.append((image, place(cell, image, -(origin + width), y, pins, (-span[1], -span[0]))))
-        outline += box.moved(origin, y)
-        outline += db.DBox(-(origin + box.right), y + box.bottom, -(origin + box.left), y + box.top)
+        outline += place_mirrored(cell, spec, origin, y, pins, swap, drawn)
         edge = origin + box.left - ISLAND_GAP
     return outline
 

@@ -81,6 +81,25 @@ def single(model, w, l, drain, gate, source, drain_side="top", gate_side="top"):
     return island(model, w, l, [drain, source], [gate], sides, [drain, source, gate])
 
 
+def cascode_line(model, w, l, gate, sources, rail, rail_side, outputs_first):
+    """A dummy on rail, then one half's cascodes ABBA on three diffusions: A from sources[0] to OUTP,
+    B from sources[1] to OUTN. The outputs leave on the side away from the rail, the sources towards it
+    and the gates on top; outputs_first sets which bar level the outputs take."""
+    source_p, source_n = sources
+    away = "bottom" if rail_side == "top" else "top"
+    sides = {"OUTP": away, "OUTN": away, source_p: rail_side, source_n: rail_side, gate: "top"}
+
+    def levels(output, source):
+        return [output, source, gate] if outputs_first else [source, output, gate]
+
+    return [
+        dummy(model, w, l, rail, rail_side),
+        island(model, w, l, [source_p, "OUTP"], [gate], sides, levels("OUTP", source_p)),
+        island(model, w, l, ["OUTN", source_n, "OUTN"], [gate] * 2, sides, levels("OUTN", source_n)),
+        island(model, w, l, ["OUTP", source_p], [gate], sides, levels("OUTP", source_p)),
+    ]
+
+
 def lines():
     """Every line bottom up as (region, left half from the outside in, island on the axis)."""
     # The two folding nodes leave on opposite sides of each island, so that their bars never run side by side.
@@ -102,13 +121,7 @@ def lines():
     cmfb_dummy = dummy(NFET, CMFB_W, CMFB_L, "VSSA", "bottom")
 
     # folding cascodes, ABBA in each half on three diffusions
-    cascode_sides = {"OUTP": "top", "OUTN": "top", "foldp": "bottom", "foldn": "bottom", "vcn": "top"}
-    cascodes_n = [
-        dummy(NFET, CASCODE_N_W, 1, "VSSA", "bottom"),
-        island(NFET, CASCODE_N_W, 1, ["foldp", "OUTP"], ["vcn"], cascode_sides, ["OUTP", "foldp", "vcn"]),
-        island(NFET, CASCODE_N_W, 1, ["OUTN", "foldn", "OUTN"], ["vcn"] * 2, cascode_sides, ["OUTN", "foldn", "vcn"]),
-        island(NFET, CASCODE_N_W, 1, ["OUTP", "foldp"], ["vcn"], cascode_sides, ["OUTP", "foldp", "vcn"]),
-    ]
+    cascodes_n = cascode_line(NFET, CASCODE_N_W, 1, "vcn", ("foldp", "foldn"), "VSSA", "bottom", outputs_first=True)
 
     # input pair on its own well: ABBA ABBA in each half
     pair_sides = {"foldn": "top", "foldp": "bottom", "tail": "bottom", "INP": "top", "INN": "bottom"}
@@ -117,13 +130,7 @@ def lines():
                   ["foldn", "tail", "foldp", "INP", "INN"])
 
     # output cascodes, ABBA in each half, then the tail and reference cascodes
-    p_sides = {"srcp": "top", "srcn": "top", "OUTP": "bottom", "OUTN": "bottom", "vcp": "top"}
-    cascodes_p = [
-        dummy(PFET, CASCODE_P_W, 0.5, "VDDA", "top"),
-        island(PFET, CASCODE_P_W, 0.5, ["srcp", "OUTP"], ["vcp"], p_sides, ["srcp", "OUTP", "vcp"]),
-        island(PFET, CASCODE_P_W, 0.5, ["OUTN", "srcn", "OUTN"], ["vcp"] * 2, p_sides, ["srcn", "OUTN", "vcp"]),
-        island(PFET, CASCODE_P_W, 0.5, ["OUTP", "srcp"], ["vcp"], p_sides, ["srcp", "OUTP", "vcp"]),
-    ]
+    cascodes_p = cascode_line(PFET, CASCODE_P_W, 0.5, "vcp", ("srcp", "srcn"), "VDDA", "top", outputs_first=False)
     tail_cascode = island(PFET, CASCODE_P_W, 0.5, ["ntail", "tail"] * 3 + ["ntail"], ["vcp"] * 6,
                           {"ntail": "top", "tail": "bottom", "vcp": "top"}, ["ntail", "tail", "vcp"])
     reference_cascode = single(PFET, CASCODE_P_W, 0.5, "IB", "vcp", "nbp", "bottom")
@@ -213,21 +220,10 @@ def sink_centre(spec):
 
 def spread_line(cell, left, y, pins, drawn, centre=None):
     """Islands centred at given x on the left and mirrored on the right, and one on the axis; returns the outline."""
-    outline = db.DBox()
-    if centre:
-        box, width = common.extent(centre)
-        span = (box.left - width / 2 - common.BAR_REACH, box.right - width / 2 + common.BAR_REACH)
-        drawn.append((centre, common.place(cell, centre, -width / 2, y, pins, span)))
-        outline += box.moved(-width / 2, y)
-    for spec, centre in left:
+    outline = common.place_centre(cell, centre, y, pins, drawn) if centre else db.DBox()
+    for spec, x in left:
         box, width = common.extent(spec)
-        origin = snap(centre - width / 2)
-        span = (origin + box.left - common.BAR_REACH, origin + box.right + common.BAR_REACH)
-        drawn.append((spec, common.place(cell, spec, origin, y, pins, span)))
-        image = common.mirrored(spec, SWAP)
-        drawn.append((image, common.place(cell, image, -(origin + width), y, pins, (-span[1], -span[0]))))
-        outline += box.moved(origin, y)
-        outline += db.DBox(-(origin + box.right), y + box.bottom, -(origin + box.left), y + box.top)
+        outline += common.place_mirrored(cell, spec, snap(x - width / 2), y, pins, SWAP, drawn)
     return outline
 
 
