@@ -306,7 +306,7 @@ added D1 to D3. A review of the model, OTA1 and the drawn core added P1 to P10, 
      - minor
      - The array's corner is snapped once, and every cut is a whole pitch from it.
      - DRC of each drawn cell's configuration. The adder's and the comparator's GDS are
-       unchanged (no shape differs).
+       unchanged (no shape differs); see the note on cut arrays.
    * - L6
      - With OTA1 extracted, the benches that run the whole modulator in time take longer: in
        the CI run of commit 753d59b the 256-cycle run took 15 to 21 % more CPU than in the run

@@ -55,8 +55,8 @@ switched-capacitor CMFB makes up for it with the output common mode. In the mode
 integrator run at ss_cold, X1's common mode at the end of the run moved from 0.893 V
 (schematic, one 2 um finger at l=8) to 0.919 V (schematic, two 1 um fingers at l=8) and 0.934 V
 (extracted), and the model bench stopped at its 20 mV check (0.9288 V before the measured
-phase 1). We ran that integrator deck and the startup deck on the extracted OTA1 with other CMFB
-sinks. "Slow" is X1's common mode minus VCM where the model bench checks it, after a 2 us phase;
+phase 1). That integrator deck and the startup deck were run on the extracted OTA1 with other
+CMFB sinks. "Slow" is X1's common mode minus VCM where the model bench checks it, after a 2 us phase;
 "startup" is the largest X1 common-mode error just before a phase ends over cycles 97 to 126 of
 the startup bench, which the cm_startup row holds to 20 mV.
 
@@ -83,7 +83,7 @@ The refresh caps now take their bottom plates to vbc instead of vbn in phase 1. 
 voltage of a replica CMFB finger (xbd, 1 um wide) fed with one CMFB finger's share, 1.25 uA, from
 one more finger of the PMOS reference (xbs). With a replica of the same length the spread over
 the corners fell to under 10 mV, and what was left was an offset of about -25 mV at every corner.
-We have not traced that offset to a node. A replica 1 um shorter takes it out, which leaves X1's
+That offset has not been traced to a node. A replica 1 um shorter takes it out, which leaves X1's
 common mode within 7 mV of VCM at every corner in both decks. xbs adds 1.25 uA to OTA1's supply.
 
 ## A note on nf
