@@ -298,7 +298,7 @@ added D1 to D3. A review of the model, OTA1 and the drawn core added P1 to P10, 
      - The model bench prints X1's peak with noise and mismatch, without noise, and without
        either, beside OTA1's output swing at 1 dB of gain loss, and the margin between them.
      - Model bench at every corner; the datasheet's long-record table. In the CI run of commit
-       753d59b, X1 peaks at 25.18 % FS (ss_cold) and OTA1's 1 dB swing is 37.49 % FS at
+       b01908d, X1 peaks at 25.18 % FS (ss_cold) and OTA1's 1 dB swing is 37.49 % FS at
        ff_hot, 12.33 % FS above X1's peak there.
    * - L5
      - Cut arrays were snapped cut by cut, which left 0.165 um between licons on OTA1's
@@ -308,13 +308,14 @@ added D1 to D3. A review of the model, OTA1 and the drawn core added P1 to P10, 
      - DRC of each drawn cell's configuration. The adder's and the comparator's GDS are
        unchanged (no shape differs); see the note on cut arrays.
    * - L6
-     - With OTA1 extracted, the benches that run the whole modulator in time take longer: in
-       the CI run of commit 753d59b the 256-cycle run took 15 to 21 % more CPU than in the run
-       of commit 0e2c927, the power bench 26 % and the overload run 69 %, while the benches
-       that do not simulate OTA1 took the same or less. The whole CI took 26,427 s of CPU.
+     - The CI run of commit 753d59b, the first with OTA1 extracted, took 26,427 s of CPU, and
+       its benches that simulate OTA1 in time took 15 to 69 % more than in the run of commit
+       0e2c927, which suggested that the extracted OTA1 slows them. The CI run of commit
+       b01908d, with the same netlists, the same values and the same number of time points
+       in every 256-cycle run, took 20,408 s: the machine's speed varies by about a quarter
+       from run to run, and that is what the first comparison showed.
      - minor
-     - Not fixed. The extracted OTA1 has one device a finger (152 transistors against the
-       schematic's 37) and 312 wiring capacitors; which of them costs the steps is not yet
-       separated by a run.
-     - The modulator_runtime and ci_two_cores rows of the pending list, with this run's
-       figures; the note on the whole-modulator run.
+     - No change to the design. CPU figures are compared between runs only with that spread in
+       view, and the pending rows give both runs.
+     - The modulator_runtime and ci_two_cores rows of the pending list; the note on the
+       whole-modulator run.

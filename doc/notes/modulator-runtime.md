@@ -283,32 +283,36 @@ took 5109.5 and 5587.6 s of CPU; the one at ff_hot started 111 minutes in, when 
 them ended, and took 4919.4 s. With two cores the wall time is about half of the whole CPU, so
 6,000 s on two cores needs the whole CI under about 12,000 s of CPU.
 
-## The CI run of commit 753d59b, with OTA1 extracted
+## The CI runs of commits 753d59b and b01908d, with OTA1 extracted
 
-`.ci/run` in a clean clone on all eight cores, not pinned, with an empty HOME, and nothing else
-running. Every configuration, OTA1's new one too, ended with SIGNOFF PASS. CPU of each bench,
-against the CI run of commit 0e2c927 (OTA1 its schematic, six cores):
+Each is `.ci/run` in a clean clone on all eight cores, not pinned, with an empty HOME and
+nothing else running. Every configuration, OTA1's new one too, ended with SIGNOFF PASS in both.
+Between the two commits only the layout script's code changed, and every cell's GDS stayed the
+same (an XOR of the shapes is empty). Both runs gave the same values in every configuration,
+and each 256-cycle run had the same number of time points in both (439,321 at tt, 455,670 at
+ss_cold and 427,572 at ff_hot). CPU of each bench, against the CI run of commit 0e2c927 (OTA1
+its schematic, six cores):
 
-| bench | 0e2c927 | 753d59b | simulates OTA1 |
-|---|---|---|---|
-| modulator, 256 cycles, tt / ss_cold / ff_hot | 5251.7 / 5395.3 / 4802.7 s | 6063.1 / 6286.7 / 5798.6 s | yes, extracted |
-| power, tt | 1622.2 s | 2040.5 s | yes, extracted |
-| overload, ss_cold | 490.5 s | 827.7 s | yes, extracted |
-| model, each corner | 445.7 to 451.0 s | 435.5 to 457.7 s | only its small-signal benches |
-| conversion, each corner | 317.0 to 378.7 s | 303.8 to 397.8 s | no |
-| comparator offset, 50 samples, whole-modulator and comparator configurations | 180.6 and 168.5 s | 115.9 and 116.1 s | no |
-| adder weights, 21 samples at tt, passive-adder configuration | 741.8 s | 672.6 s | no |
-| OTA1 stability, OTA1's configuration, tt / ss_cold / ff_hot | not run | 28.9 / 19.9 / 12.6 s | yes, extracted |
-| whole `.ci/run`, user and system | 22,630 s | 26,427 s (26,292.2 and 134.3 s) | |
-| whole `.ci/run`, wall | 6055 s | 6851 s | |
+| bench | 0e2c927 | 753d59b | b01908d | simulates OTA1 |
+|---|---|---|---|---|
+| modulator, 256 cycles, tt / ss_cold / ff_hot | 5251.7 / 5395.3 / 4802.7 s | 6063.1 / 6286.7 / 5798.6 s | 4768.0 / 4649.8 / 4347.7 s | yes, extracted |
+| power, tt | 1622.2 s | 2040.5 s | 1531.2 s | yes, extracted |
+| overload, ss_cold | 490.5 s | 827.7 s | 520.7 s | yes, extracted |
+| model, each corner | 445.7 to 451.0 s | 435.5 to 457.7 s | 387.7 to 403.0 s | only its small-signal benches |
+| conversion, each corner | 317.0 to 378.7 s | 303.8 to 397.8 s | 266.7 to 281.7 s | no |
+| comparator offset, 50 samples, whole-modulator and comparator configurations | 180.6 and 168.5 s | 115.9 and 116.1 s | 101.5 and 117.8 s | no |
+| adder weights, 21 samples at tt, passive-adder configuration | 741.8 s | 672.6 s | 570.1 s | no |
+| OTA1 stability, OTA1's configuration, tt / ss_cold / ff_hot | not run | 28.9 / 19.9 / 12.6 s | 22.6 / 12.5 / 25.3 s | yes, extracted |
+| whole `.ci/run`, user and system | 22,630 s | 26,427 s | 20,408 s | |
+| whole `.ci/run`, wall | 6055 s | 6851 s | 5171 s | |
 
-The benches that run the whole modulator in time grew by 15 to 21 % (256 cycles), 26 % (power)
-and 69 % (overload), while those that do not simulate OTA1 took the same or less, so the growth
-goes with the extracted OTA1: its extracted netlist has one device a finger (152 transistors,
-dummies included, in place of the schematic's 37) and 312 wiring capacitors. No run has yet
-separated the devices' share of the time from the capacitors'. The 24-cycle run at ff_hot of an
-earlier OTA1 layout had not been slower extracted (851 s of transient wall time against 1012 s
-for the schematic), so a run of 24 cycles did not show the growth. The whole CI is now 16,427 s
-over the 10,000 s target. The two-core clone was not repeated; if its wall time stays about
-half of the whole CPU, as in the run of commit 0e2c927, it would be about 13,200 s, which is an
-estimate, not a run.
+The 256-cycle runs, step for step the same simulations, took 21 to 26 % less CPU in the second
+run than in the first, and the whole CI 23 % less. The power, overload, model, conversion and
+adder-weight benches took 11 to 37 % less; only the short ones (the comparator's offset samples
+and OTA1's stability runs, under 120 s each) moved either way. The machine's speed thus varies
+by about a quarter from one CI run to the next. The first run alone seemed to show the
+extracted OTA1 slowing the long runs by 15 to 69 % against commit 0e2c927; the second shows
+that this was the machine. In the second run the 256-cycle runs took 9 to 14 % less than for
+commit 0e2c927, and the conversion bench, which does not simulate OTA1, 11 to 30 % less, so no
+run so far shows the extracted OTA1 changing the CPU either way. The whole CI is 10,408 s over
+the 10,000 s target in the faster run. The two-core clone was not repeated.
