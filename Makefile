@@ -13,7 +13,7 @@ setup:
 include rtl/controller.mk
 include layout/layout.mk
 
-build: controller controller-netlist layout
+build: controller controller-netlist layout pex
 
 # main job: the whole modulator at typical, with a plot of the integrator outputs and codes
 modulator: setup build

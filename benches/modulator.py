@@ -3,6 +3,7 @@
 import os
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -39,9 +40,14 @@ def main():
     settings = environment()
     vdd = float(settings["vdd"])
 
-    # One cycle more than the record, since each code is read at the CLK fall after its own edge
-    folder = simulate(settings, deck(settings, CYCLES + 1, "cells/controller_cosim.spice", saved=SAVED_HERE),
-                      "modulator")
+    # The replay's block simulations run beside the long one, so they add nothing to its wall time
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        parameters = pool.submit(replay_parameters, settings)
+
+        # One cycle more than the record, since each code is read at the CLK fall after its own edge
+        folder = simulate(settings, deck(settings, CYCLES + 1, "cells/controller_cosim.spice", saved=SAVED_HERE),
+                          "modulator")
+        parameters = parameters.result()
     table = read_table(folder / "table.txt", SAVED_HERE)
     edges, x1, x2, readings = sampled(table, vdd, CYCLES + 1)
     edges, x1, x2 = edges[:CYCLES], x1[:CYCLES], x2[:CYCLES]
@@ -62,7 +68,7 @@ def main():
     print(f"comparator_clocks_fewest = {clocks.min()}")
     print(f"comparator_clocks_most = {clocks.max()}")
 
-    model1, model2, replayed = replay(inputs, codes, x1, x2, replay_parameters(settings))
+    model1, model2, replayed = replay(inputs, codes, x1, x2, parameters)
     np.savez(folder / "replay.npz", x1=model1, x2=model2, replayed=replayed)
     print(f"int1_rms_error_pct = {rms_error_pct(model1, x1, replayed):.3f}")
     print(f"int2_rms_error_pct = {rms_error_pct(model2, x2, replayed):.3f}")
