@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was designed, by reading it and by work
 concrete cases through it in a behavioural loop. Each finding below is a failing case of
 the plan, the fix that the design carries, and the test or run that covers it. A second
 reading of the plan added the cases S1 and S2, and a review of the first whole circuit
-added D1 to D3. A review of the model, OTA1 and the drawn core added P1 to P10, and a review of the long runs added T1 to T3. Drawing OTA1 added L1 to L6. A finding whose test is not built yet says which part will close it.
+added D1 to D3. A review of the model, OTA1 and the drawn core added P1 to P10, and a review of the long runs added T1 to T3. Drawing OTA1 added L1 to L7. A finding whose test is not built yet says which part will close it.
 
 .. list-table::
    :header-rows: 1
@@ -231,7 +231,8 @@ added D1 to D3. A review of the model, OTA1 and the drawn core added P1 to P10, 
      - The schematic has one instance a drawn finger, dummies and junctions included.
      - 50 samples of each at ss_cold: 3.38 mV extracted (signoff run of the comparator) and
        2.84 mV schematic; on the same draws (schematic in the extracted order) 3.35 mV
-       against 3.38 mV.
+       against 3.38 mV. With the extracted fingers merged, which draws once a device, 3.56 mV
+       in the CI run of commit ec1b241.
    * - T1
      - The 256-cycle run's time is short steps, not devices: 1,320 accepted points a cycle at a
        median step of 23 ps, 28 % of all steps rejected, about 800 points in the conversion and
@@ -319,3 +320,17 @@ added D1 to D3. A review of the model, OTA1 and the drawn core added P1 to P10, 
        view, and the pending rows give both runs.
      - The modulator_runtime and ci_two_cores rows of the pending list; the note on the
        whole-modulator run.
+   * - L7
+     - The CI run of commit a5d24f5, with the netlists of commit b01908d, did not finish within
+       CI's 7,200 s. Magic's extraction has one transistor a finger, so the drawn cells put 215
+       more transistors into every bench than merged fingers need (OTA1 152 for 37, the adder
+       120 for 44, the comparator 57 for 33), and device evaluation is 71 % of the 256-cycle
+       run.
+     - major
+     - The parallel fingers of each extracted netlist are merged with m=N at their mean drain
+       and source geometry, and shorted dummies dropped; signoff checks the merged netlist
+       against the schematic and Magic's wiring capacitance.
+     - Side-by-side pairs at tt: 0.62 of the CPU over 14 periods and 0.67 over 24, the same
+       codes, X1 and X2 within 0.7 uV at the sampling edges. The CI run of commit ec1b241 took
+       5817 s of wall time on a machine slower than in the run of commit b01908d; see the note
+       on the whole-modulator run.

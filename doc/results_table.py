@@ -56,7 +56,9 @@ def source(row, netlist, bench_folder):
     netlists = sorted(bench_folder.glob("*/cells.spice"))
     if not netlists:
         raise SystemExit(f"{bench_folder}: no cells.spice to tell the row {row['name']}'s netlist")
-    if any("extracted by Magic" in path.read_text() for path in netlists):
+    # signoff heads a drawn cell's netlist "extracted by Magic", or "by the project" where the
+    # configuration names the merged-finger netlist of build/pex
+    if any(re.search(r"^\* \w+, extracted by (Magic|the project)$", path.read_text(), re.M) for path in netlists):
         return "schematic, drawn cells extracted"
     return "schematic"
 

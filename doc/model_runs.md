@@ -2,6 +2,6 @@
 
 | corner | SNDR at -6 dBFS, power mean of 8 noise draws / lowest draw (dB) | peak SNDR (dB) at dBFS | max stable amplitude (dBFS) | X1 peak over 400 phases, 0.25 mV threshold error (% FS, worst / median, phases over 25 %) | perturbed copy, X1 / X2 RMS error (%) | burst recovery (cycles), X1 peak in the burst (% FS) |
 |---|---|---|---|---|---|---|
-| tt | 81.22 / 80.71 | 84.8 at -2 | -1.5 | 25.6 / 23.7 / 5 | 0.01 / 0.01 | 13, 94 |
-| ss_cold | 80.12 / 79.56 | 80.1 at -6 | -1.5 | 25.2 / 23.7 / 4 | 0.00 / 0.17 | 12, 95 |
-| ff_hot | 80.41 / 79.79 | 84.0 at -2 | -1.5 | 25.2 / 23.6 / 3 | 0.00 / 0.26 | 12, 90 |
+| tt | 81.20 / 80.69 | 84.8 at -2 | -1.5 | 25.6 / 23.7 / 5 | 0.01 / 0.01 | 13, 94 |
+| ss_cold | 80.11 / 79.56 | 80.1 at -6 | -1.5 | 25.2 / 23.7 / 4 | 0.00 / 0.17 | 12, 95 |
+| ff_hot | 80.40 / 79.79 | 84.0 at -2 | -1.5 | 25.2 / 23.6 / 3 | 0.00 / 0.26 | 12, 90 |

@@ -316,3 +316,69 @@ that this was the machine. In the second run the 256-cycle runs took 9 to 14 % l
 commit 0e2c927, and the conversion bench, which does not simulate OTA1, 11 to 30 % less, so no
 run so far shows the extracted OTA1 changing the CPU either way. The whole CI is 10,408 s over
 the 10,000 s target in the faster run. The two-core clone was not repeated.
+
+## One device a finger
+
+Seen: Magic's extraction, as signoff writes it, has one transistor a finger. OTA1's 37
+schematic devices come out as 152 and the passive adder's 44 as 120, and the comparator has 57,
+as its schematic does, of which 33 remain once parallel fingers are merged. 18 of OTA1's and 4
+of the comparator's are dummies whose four terminals are on one net.
+The modulator deck of the CI run of commit b01908d holds 737 kit transistors in its own cells,
+and device evaluation takes 71 % of its CPU (`rusage all` of a 14-period run at tt: 126.8 s of
+load time in 178.4 s of analysis).
+
+Fix: `layout/reduce_netlist.py` merges the fingers that share all four nets, width and length
+into one instance with `m=N` and `mult=N` (the kit's mismatch term scales with `mult`), at the
+fingers' mean drain and source areas and perimeters, and drops the shorted dummies. The
+junction charge and leakage are linear in area and perimeter, so the merged device carries the
+fingers' own. `make pex` writes the reduced netlists to build/pex from `signoff extract` of
+each cell, and every configuration names them as the cells' extracted netlists, so signoff
+still checks each one against the schematic and against Magic's wiring capacitance. The deck
+then holds 522 kit transistors in its own cells and 3,558 circuit equations in place of 4,633.
+
+The modulator deck at tt, ngspice on copies of the run's deck side by side, one core each,
+over 14 periods (8 of reset) and over 24:
+
+| netlist | periods | accepted / rejected points | Newton iterations | load time | analysis time |
+|---|---|---|---|---|---|
+| one device a finger | 14 | 14,939 / 5,550 | 69,337 | 126.8 s | 178.4 s |
+| parallel fingers merged | 14 | 14,916 / 5,505 | 69,049 | 76.8 s | 110.9 s |
+| one device a finger | 24 | 31,664 / 12,479 | 152,360 | 356.0 s | 488.3 s |
+| parallel fingers merged | 24 | 31,556 / 12,327 | 151,551 | 233.8 s | 328.8 s |
+
+The merged netlist takes 0.62 of the CPU over 14 periods and 0.67 over 24, where the loop
+converts in 16 of them. The 14-period pair gave the codes 4 3 3 after release in both, and X1
+and X2 at the three sampling edges agree within 0.7 uV. The power bench, whose gate-level
+controller holds most of its devices, took 0.85 of the CPU over 10 periods side by side
+(342.5 s against 401.7 s). OTA1's stability rows in its own configuration came out the same to the last printed
+digit (72.197, 72.79 and 69.666 degrees). Runs with mismatch draw their samples per merged
+device in place of per finger, so their figures move within the sampling spread: the
+comparator's offset sigma over its 50 samples at ss_cold went from 3.381 mV to 3.564 mV in the
+comparator's configuration.
+
+## The CI run of commit ec1b241, with the fingers merged
+
+`.ci/run` in a clean clone on all eight cores, not pinned, with an empty HOME. Every
+configuration ended with SIGNOFF PASS, after 5817 s of wall time and 22,723 s of CPU (user
+22,588.8 s, system 134.7 s). The whole-modulator configuration's spec check took 5547 s, bound
+by the 256-cycle run at ss_cold, and its faults 220 s after it. CPU of each bench, against the
+CI run of commit b01908d:
+
+| bench | b01908d | ec1b241 |
+|---|---|---|
+| modulator, 256 cycles, tt / ss_cold / ff_hot | 4768.0 / 4649.8 / 4347.7 s | 4934.8 / 5345.8 / 4834.1 s |
+| power, tt | 1531.2 s | 1973.6 s |
+| overload, ss_cold | 520.7 s | 610.6 s |
+| model, each corner | 387.7 to 403.0 s | 436.4 to 449.9 s |
+| conversion, each corner | 266.7 to 281.7 s | 307.9 to 332.6 s |
+| whole `.ci/run`, user and system | 20,408 s | 22,723 s |
+| whole `.ci/run`, wall | 5171 s | 5817 s |
+
+Every bench took more CPU than in the run of commit b01908d, although the side-by-side pairs
+above give the merged netlist 0.62 to 0.85 of the CPU. The machine was slower in this run: the
+power bench, 0.85 in its pair, took 1.29 times its earlier CPU, and the 256-cycle runs, 0.67 in
+their pair, 1.03 to 1.15 times. With the fingers one device each, the run at ss_cold would have
+taken about 8,000 s on this machine (5345.8 s over the pair's 0.67), past CI's 7,200 s. The CI
+run of commit a5d24f5, which had those netlists, did not finish within 7,200 s. The 256-cycle runs kept their swings (23.397, 24.212 and 24.370 % FS on X1, the
+same as before to the printed digit) and three comparator clocks in every conversion; at tt
+some codes changed, and the SINAD went from 52.604 to 53.239 dB.
