@@ -379,6 +379,10 @@ above give the merged netlist 0.62 to 0.85 of the CPU. The machine was slower in
 power bench, 0.85 in its pair, took 1.29 times its earlier CPU, and the 256-cycle runs, 0.67 in
 their pair, 1.03 to 1.15 times. With the fingers one device each, the run at ss_cold would have
 taken about 8,000 s on this machine (5345.8 s over the pair's 0.67), past CI's 7,200 s. The CI
-run of commit a5d24f5, which had those netlists, did not finish within 7,200 s. The 256-cycle runs kept their swings (23.397, 24.212 and 24.370 % FS on X1, the
-same as before to the printed digit) and three comparator clocks in every conversion; at tt
-some codes changed, and the SINAD went from 52.604 to 53.239 dB.
+run of commit a5d24f5, which had those netlists, did not finish within 7,200 s.
+
+The 256-cycle runs kept three comparator clocks in every conversion and X1's swing (23.397,
+24.212 and 24.370 % FS, the same as before to the printed digit). At ss_cold and ff_hot all 256
+codes were those of the run of commit b01908d, with X1 within 3.0 and 6.9 uV of it at every
+sample. At tt 3 codes differed (conversions 175 to 177), with X1 within 6.5 uV before them, and
+the SINAD went from 52.604 to 53.239 dB.
