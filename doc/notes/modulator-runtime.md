@@ -331,7 +331,12 @@ Fix: `layout/reduce_netlist.py` merges the fingers that share all four nets, wid
 into one instance with `m=N` and `mult=N` (the kit's mismatch term scales with `mult`), at the
 fingers' mean drain and source areas and perimeters, and drops the shorted dummies. The
 junction charge and leakage are linear in area and perimeter, so the merged device carries the
-fingers' own. `make pex` writes the reduced netlists to build/pex from `signoff extract` of
+fingers' own. The kit's transistors are subcircuits, and ngspice must pass `m` down to the
+device inside: three nfet_01v8 fingers of 4 by 1 um at 0.9 V on the gate and 1.8 V on the
+drain, against one instance with `m=3` at their mean geometry, gave the same DC drain current
+to the ten printed digits and the same 100 MHz drain admittance within 1e-6 of its value.
+
+`make pex` writes the reduced netlists to build/pex from `signoff extract` of
 each cell, and every configuration names them as the cells' extracted netlists, so signoff
 still checks each one against the schematic and against Magic's wiring capacitance. The deck
 then holds 522 kit transistors in its own cells and 3,558 circuit equations in place of 4,633.
