@@ -333,5 +333,6 @@ added D1 to D3. A review of the model, OTA1 and the drawn core added P1 to P10, 
      - Side-by-side pairs at tt: 0.62 of the CPU over 14 periods and 0.67 over 24, the same
        codes, X1 and X2 within 0.7 uV at the sampling edges. The CI run of commit ec1b241 gave
        the 256 codes of the run of commit b01908d at ss_cold and ff_hot and 3 different ones at
-       tt, and took 5817 s of wall time on a machine slower than in that run; see the note on
-       the whole-modulator run.
+       tt, and took 5817 s of wall time on a machine slower than in that run; the CI run of
+       commit 908cb34, with the same values, took 4505 s. See the note on the whole-modulator
+       run.

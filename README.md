@@ -120,8 +120,10 @@ whole-modulator run with the drawn cells extracted and their fingers merged, too
 CPU at tt, 5345.8 s at ss_cold and 4834.1 s at ff_hot, over the 20-minute budget of design
 review R9 and the 2,400 s target. The whole of `.ci/run` on a clean clone took 5817 s of wall
 time and 22,723 s of CPU on eight cores. The machine's speed varies from run to run: the CI run
-of commit b01908d, with one device a finger, took 5171 s and 20,408 s, and that of commit
-753d59b, with the same netlists, 6851 s and 26,427 s. Side by side, the merged netlists take
+of commit 908cb34, which changed only documents and gave the same values, took 4505 s and
+17,444 s (3714.1 to 4124.3 s for the 256-cycle runs); that of commit b01908d, with one device a
+finger, 5171 s and 20,408 s, and that of commit 753d59b, with the same netlists, 6851 s and
+26,427 s. Side by side, the merged netlists take
 0.62 to 0.67 of the CPU of the 256-cycle run. The two-core clone, which took 11,857 s of wall
 time for commit 0e2c927 against CI's 7,200 s and the 6,000 s target of design review P9, was
 not repeated. These targets are on the pending list; each bench's CPU in these runs is in the

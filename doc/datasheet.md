@@ -304,16 +304,17 @@ result at the slow Liberty corner (sky130_fd_sc_hd ss_n40C_1v60) and the fast on
 
 ## Open items
 
-- The 256-cycle transistor run takes 80 to 90 minutes of CPU a corner with the drawn cells
+- The 256-cycle transistor run takes 60 to 90 minutes of CPU a corner with the drawn cells
   extracted and their fingers merged (4834.1 s at ff_hot to 5345.8 s at ss_cold in the CI run
-  of commit ec1b241), over the 20-minute budget of design review R9 and the 2,400 s target.
+  of commit ec1b241, 3714.1 s at tt to 4124.3 s at ss_cold in that of commit 908cb34), over the
+  20-minute budget of design review R9 and the 2,400 s target.
   Merging the fingers took its CPU to 0.62 to 0.67 in side-by-side runs, and the machine's
   speed varies from run to run by more than that (4347.7 to 4768.0 s with one device a finger
   in the CI run of commit b01908d, 5798.6 to 6286.7 s for the same netlists in that of commit
   753d59b). Its time is in short steps at about a hundred logic edges a cycle, and no solver
   setting that cut them kept both the codes and the integrators' samples (see the note on the
-  whole-modulator run). The whole CI took 22,723 s of CPU in the run of commit ec1b241 against
-  a target of 10,000 s; on two cores (`taskset -c 0,1`) it took 11,857 s of wall time for
+  whole-modulator run). The whole CI took 22,723 s of CPU in the run of commit ec1b241 and
+  17,444 s in that of commit 908cb34, against a target of 10,000 s; on two cores (`taskset -c 0,1`) it took 11,857 s of wall time for
   commit 0e2c927, over CI's 7,200 s, and that run was not repeated since. All are on the
   pending list.
 - The 80 dB goal holds at every corner by 0.11 dB at ss_cold and 0.40 dB at ff_hot, and single

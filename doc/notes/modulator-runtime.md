@@ -391,3 +391,13 @@ The 256-cycle runs kept three comparator clocks in every conversion and X1's swi
 codes were those of the run of commit b01908d, with X1 within 3.0 and 6.9 uV of it at every
 sample. At tt 3 codes differed (conversions 175 to 177), with X1 within 6.5 uV before them, and
 the SINAD went from 52.604 to 53.239 dB.
+
+## The CI run of commit 908cb34
+
+The next commit changed only documents. Its CI run, the same way on all eight cores, ended with
+SIGNOFF PASS in every configuration and the same values as the run of commit ec1b241, after
+4505 s of wall time and 17,444 s of CPU (user 17,333.2 s, system 110.5 s). The 256-cycle runs
+took 3714.1 s at tt, 4124.3 s at ss_cold and 3831.1 s at ff_hot, the power bench 1473.6 s, the
+overload run 388.8 s, the model bench 352.6 to 357.8 s and the conversion bench 221.7 to 236.7
+s. The whole-modulator spec check took 4289 s and its faults 167 s. The same netlists thus took
+about a quarter less CPU than two hours before, which is the machine's own spread.
